@@ -1,0 +1,41 @@
+# Rose Band: make targets. `make sim` is the main job; `make test` is what CI runs.
+#
+#   make sim     bench pa at tt in both bands (whole circuit on transistors), results table
+#   make test    make unit, then signoff run of signoff/rose_band.toml, then signoff/pending
+#   make unit    the measurement's tcltest tests
+#   make sweep   the A/B sweep of both bands; writes runs/ab_sweep_*.csv and spice/rb_banks.spice
+#   make iv      DC Id-Vd and drain capacitance of rb_core at tt, ss_hot and ss_cold -> runs/iv.txt
+#
+# Needs: signoff (the project's sign-off command), ngspice, tclsh, the sky130A kit under $PDK_ROOT.
+
+SHELL := /bin/bash
+SIGNOFF ?= signoff
+TCLSH ?= tclsh
+CONFIG := signoff/rose_band.toml
+
+.PHONY: sim test unit sweep iv clean
+
+sim:
+	$(SIGNOFF) sim $(CONFIG) pa --corner tt --at band=0,1
+	@echo
+	@cat build/signoff/rose_band.sim.pa/spec/table.md
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+test: unit
+	$(SIGNOFF) run $(CONFIG)
+	@echo
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+sweep:
+	$(TCLSH) sweep/ab_sweep.tcl -bands "0 1" | tee runs/ab_sweep.log
+
+iv:
+	@set -o pipefail; for c in tt ss_hot ss_cold; do \
+	  $(SIGNOFF) sim benches/blocks.toml iv --corner $$c | head -n 1 || exit 1; \
+	done | tee runs/iv.txt
+
+clean:
+	rm -rf build tests/cases/*.raw

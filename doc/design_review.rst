@@ -1,0 +1,204 @@
+Rose Band: design review findings
+=================================
+
+The plan was reviewed before any design work: each finding below is a failing case worked through the
+plan by hand (no simulation), with its severity, the fix or the reason for none, and the test or run that
+covers it now. A second review of the plan added cases S1-S4. "Exists" says whether that test or run is
+in the project today; what is not built yet stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Exists
+   * - R1
+     - The cascode cannot carry the class-E peak current: M2 at 1300 um saturates at 80-115 mA against a
+       170-220 mA peak; widening alone runs into M2's Idsat/Coss.
+     - serious
+     - M1 and M2 sized on saturation current (M2 4800 um, M1 1500 um); finite DC feed; vcas 0.969 VDRV.
+     - ``make iv`` (runs/iv.txt: Id at 0.2-3 V and Coss at tt, ss_hot, ss_cold); rows pout_typ,
+       pout_min, eff_overall of bench pa
+     - yes (ss rows: pending)
+   * - R2
+     - The power budget left Ron out of the DC current (88 mW, 15.6 dBm, not 16).
+     - serious
+     - Budget with Ron in the DC current; the match now presents 10 ohm (R_tot 13.3 ohm) at 2.4 GHz.
+     - row pout_typ (bench pa)
+     - yes
+   * - R3
+     - The load-bank switch, off in the 2.4 GHz band at ff_cold_lowdrv, sees a 5.9-7 V drain-gate crest
+       and its floating gate turns it on every cycle.
+     - serious
+     - Two switches in series, every switch node biased to o through large resistors, gate-to-source
+       hold MIMs, every load-bank device in vdg_thick; pa prints the load-bank gate-source maximum.
+     - row vdg_thick at every corner, band 0; figure lbank_vgs_max_v
+     - yes (corners other than tt: pending)
+   * - R4
+     - The high-pass L-match is capacitive at 1.95 GHz, so C0 must grow by far more than 50% and the
+       optimum A lies below the planned range.
+     - serious
+     - A swept over 0.70-1.10; the load bank sized from the real change found by the sweep.
+     - ``make sweep`` (runs/ab_sweep_1g95.csv); bench pa rows in band 1
+     - yes
+   * - R5
+     - Start-up from power-down overshoots: the first drain peak can reach about 7.7 V.
+     - serious
+     - Bench pa starts in power-down and its stress figures are maxima over the whole run.
+     - row vdg_thick (maximum over the whole run, start-up included)
+     - yes
+   * - R6
+     - Carrier stuck high with en high: the choke current heads for 0.3 A and the release rings the drain
+       to 8.5-10.5 V.
+     - serious
+     - Stuck-high guard in rb_driver (RC average of the carrier into a high-threshold gate).
+     - ``make robust`` (carrier held high, then pd): not built yet
+     - no (pending)
+   * - R7
+     - A band change restarts the amplifier mistuned while the load-bank gate behind a large resistor
+       still settles.
+     - serious
+     - Gate resistor for R*Cg of 5-20 ns; the controller waits 5 x the slowest R*Cg.
+     - logic bench (rb_ctrl) and ``make robust`` band change: not built yet
+     - no (pending)
+   * - R8
+     - Controller sequences: pd held high with a band toggle ends with drv_en = 1; reset with pd low
+       never raises drv_en.
+     - serious
+     - drv_en = ready AND NOT pd, pd clearing it at once; reset runs the sequence as a pd release.
+     - logic bench cases (rb_ctrl): not built yet
+     - no (pending)
+   * - R9
+     - The driver's taper gives 85-ps edges, not 40 ps; 40 ps costs about 25 mW.
+     - serious
+     - Fan-out about 2 at the last stage; driver power in the efficiency budget.
+     - rows eff_overall and pdc_total; pa prints gsw_rise_ps and pdrv_mw
+     - yes
+   * - R10
+     - CI time assumed 8 cores and left out fault reruns.
+     - serious
+     - A pa run well under 30 s; faults aimed at tt-only rows.
+     - CI log's time, quoted in README.md
+     - yes
+   * - m1
+     - vcas decap of 40 pF gives 86-100 mV of ripple.
+     - minor
+     - 100 pF of MIM in rb_bias.
+     - figure vcas_ripple_mv of bench pa
+     - yes
+   * - m2
+     - vcas settles in 68-324 ns after power-up.
+     - minor
+     - rb_bias settles in about 0.2 us; the controller's first sequence waits for it.
+     - logic bench (rb_ctrl): not built yet
+     - no (pending)
+   * - m3
+     - Choke loss at H = 1 is about 13 mW, not 4.
+     - minor
+     - The choke's series resistance is in the network model at DC and RF; H chosen by a recorded
+       comparison.
+     - runs/ab_sweep_h*.csv; bench pa
+     - yes
+   * - m4
+     - The drain-bank switch is saturation-limited at ss too.
+     - minor
+     - Sized on current (sweep/banks.tcl).
+     - bench pa band 1 rows at the ss corners
+     - pending
+   * - m5
+     - A NAND input stage needs an odd number of inversions after it, or en low holds the switch on.
+     - minor
+     - rb_driver: NAND then an odd number of inversions.
+     - bench pa starts in power-down (gsw must stay low); ``make robust`` pd case: not built yet
+     - partly
+   * - m6
+     - pw2dn has about 0.3 V of reverse margin at ff_cold_lowdrv.
+     - minor
+     - The load bank's wells and diodes are in the netlist; pa prints the p-well to deep-n-well maximum.
+     - figure pw_dnw_max_v of bench pa
+     - yes
+   * - m7
+     - The off load-bank node pumps o's DC level; a 100-kohm bias of o settles in microseconds.
+     - minor
+     - o goes to 0 V through a few kohm in rb_lbank.
+     - bench pa (the window is steady: o's level)
+     - yes
+   * - m8
+     - von sampled at VDRV/2 reads 10-25 ps after M1 starts to conduct.
+     - minor
+     - The trigger is gsw rising through 0.4 V.
+     - meas/pa_post.tcl (von_pct), its tests
+     - yes
+   * - m9
+     - H2 is about -17 dBc by estimate: the stretch row likely misses.
+     - minor
+     - None in this step: a stretch row; printed.
+     - stretch row h2
+     - yes
+   * - m10
+     - The A/B sweep is over an hour of runs.
+     - minor
+     - A recorded make target, never in CI.
+     - ``make sweep``, runs/ab_sweep_*.csv
+     - yes
+   * - m11
+     - ss, -40 C, VDRV 1.62 V, VPA 1.65 V demands the most current of the least drive.
+     - minor
+     - The ss_cold corner sits there.
+     - every row at ss_cold
+     - yes
+   * - m12
+     - A fixed resonator cannot put the 1.95 GHz band on a class-E solution.
+     - minor
+     - The load bank across C0 stays.
+     - bench pa band 1
+     - yes
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Exists
+   * - S1
+     - A load bank with k of 0.25 or less cannot retune C0 from 2.4 to 1.95 GHz: the off bank still adds
+       (1-k)*Cb; one switch at k about 0.4 rectifies into a 5.8-9 V crest.
+     - serious
+     - Two switches in series with every node biased through large resistors, k about 0.5; fixed C0 and
+       the bank solved together from both bands' picks (sweep/banks.tcl), counting the off bank.
+     - ``make sweep`` (spice/rb_banks.spice); bench pa both bands, rows vdg_thick, pout_typ
+     - yes
+   * - S2
+     - Bank MIMs see up to about 13 V against the kit's 5 V, and nothing checks them.
+     - serious
+     - Cb a stack of three MIMs, the drain bank two, each with balancing resistors; bench pa prints the
+       largest MIM voltage.
+     - project row vmim (pa.vmim_max_v at most 5 V), every corner, both bands
+     - yes
+   * - S3
+     - The stuck-high guard trips late and its fast turn-off overstresses M2.
+     - serious
+     - The guard ramps gsw down over nanoseconds.
+     - ``make robust`` stuck-carrier run, failing above 5.5 V drain-gate: not built yet
+     - no (pending)
+   * - S4
+     - Releasing pd turns the driver on before the controller clears ready: a burst in the wrong band.
+     - serious
+     - pd high clears ready asynchronously and holds it; ready is set only after the synchronised
+       release, the bank change and both waits (rule for rb_ctrl).
+     - logic bench (rb_ctrl): not built yet
+     - no (pending)

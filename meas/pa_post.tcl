@@ -1,0 +1,226 @@
+# pa_post: the figures of bench pa, from the raw file of its whole-circuit transient.
+#
+# Run by signoff from the project root after bench pa, as `tclsh meas/pa_post.tcl`, with
+#   SIGNOFF_DIR   the run folder, which holds pa.raw
+#   SIGNOFF_BAND  0.0 (carrier 2.4 GHz) or 1.0 (carrier 1.95 GHz)
+# By hand: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N?
+#
+# Prints one figure a line, "name = number", and nothing else on stdout. On any error it prints no
+# figure at all, writes the reason on stderr and exits with status 1.
+#
+# The window is the last N whole carrier periods (N = 10 unless -periods), ending at the last time
+# point; the run must hold at least 2 more periods before it. Supply powers are means over the
+# window of p = -v*i (ngspice gives the current into the + terminal, so a supply that delivers power
+# has p > 0); harmonics are Fourier coefficients over the window. The stress figures are maxima over
+# the whole run, start-up included.
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require rbmeas 1.0
+
+namespace eval ::pa_post {
+    # Carrier of each band, Hz.
+    variable carrier [dict create 0 2.4e9 1 1.95e9]
+    # Vectors the deck must write.
+    variable required {time v_rf v_drain v_gsw v_vcas vs_vpa is_vpa vs_vdrv is_vdrv}
+    # Stress groups: prefix, figure, required?
+    variable stress {
+        st_thin_  vds_thin_v      1
+        st_thick_ vdg_thick_v     1
+        st_mim_   vmim_max_v      0
+        st_lbvgs_ lbank_vgs_max_v 0
+        st_pwdn_  pw_dnw_max_v    0
+    }
+    # Instant of turn-on: v_gsw rising through this level (V).
+    variable von_level 0.4
+    # Periods the run must hold before the window.
+    variable lead_periods 2
+    # |V1| below this is no fundamental (V); 1 nV is -187 dBm in 50 ohms.
+    variable v1_floor 1e-9
+    # Load resistance (ohm).
+    variable rload 50.0
+}
+
+proc ::pa_post::fail {message} {
+    return -code error -errorcode {PA_POST} $message
+}
+
+# Options from the command line, defaults from the environment.
+proc ::pa_post::options {argv} {
+    variable carrier
+    set opt [dict create -raw "" -freq "" -periods 10]
+    if {[llength $argv] % 2} {
+        fail "usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N?"
+    }
+    foreach {key value} $argv {
+        if {![dict exists $opt $key]} {
+            fail "unknown option \"$key\"\
+                (usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N?)"
+        }
+        dict set opt $key $value
+    }
+    if {[dict get $opt -raw] eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            fail "SIGNOFF_DIR is not set and no -raw FILE is given"
+        }
+        dict set opt -raw [file join $::env(SIGNOFF_DIR) pa.raw]
+    }
+    if {[dict get $opt -freq] eq ""} {
+        if {![info exists ::env(SIGNOFF_BAND)]} {
+            fail "SIGNOFF_BAND is not set and no -freq HZ is given"
+        }
+        set band $::env(SIGNOFF_BAND)
+        if {![string is double -strict $band] || ($band != 0 && $band != 1)} {
+            fail "SIGNOFF_BAND is \"$band\"; it must be 0.0 (2.4 GHz) or 1.0 (1.95 GHz)"
+        }
+        dict set opt -freq [dict get $carrier [expr {int($band)}]]
+    }
+    set f [dict get $opt -freq]
+    if {![string is double -strict $f] || !($f > 0) || $f > $::rbmeas::DBL_MAX} {
+        fail "-freq must be a positive frequency in Hz, not \"$f\""
+    }
+    set n [dict get $opt -periods]
+    if {![string is digit -strict $n] || $n < 1 || $n > 100000} {
+        fail "-periods must be a whole number from 1 to 100000, not \"$n\""
+    }
+    dict set opt -periods [scan $n %d]
+    return $opt
+}
+
+# All figures of one run, as a list of name value pairs in print order.
+proc ::pa_post::figures {rawfile f n} {
+    variable required
+    variable stress
+    variable von_level
+    variable lead_periods
+    variable v1_floor
+    variable rload
+
+    set vec [rbmeas::readraw $rawfile]
+    set missing [lmap name $required {
+        if {[dict exists $vec $name]} continue
+        set name
+    }]
+    foreach {prefix figure needed} $stress {
+        if {$needed && [dict size [rbmeas::group $vec $prefix]] == 0} {
+            lappend missing ${prefix}*
+        }
+    }
+    if {[llength $missing]} {
+        fail "raw file $rawfile lacks the vector(s) [join $missing {, }]"
+    }
+
+    # Window: the last n whole periods, with lead_periods more before it.
+    set t [dict get $vec time]
+    set period [expr {1.0 / $f}]
+    set tend [lindex $t end]
+    set held [expr {($tend - [lindex $t 0]) / $period}]
+    if {$held < $n + $lead_periods - 1e-6} {
+        fail [format "the run holds %.3f periods of %g Hz; the window needs %d whole periods and\
+            the run %d more before it (%d in all)" $held $f $n $lead_periods \
+            [expr {$n + $lead_periods}]]
+    }
+    set tstart [expr {$tend - $n * $period}]
+    set tw [rbmeas::slice $t $t $tstart]
+    set w [dict create]
+    foreach name $required {
+        dict set w $name [rbmeas::slice $t [dict get $vec $name] $tstart]
+    }
+
+    # Output: the fundamental and the second harmonic of v_rf.
+    set v1 [rbmeas::harmonic $tw [dict get $w v_rf] $f 1]
+    set v2 [rbmeas::harmonic $tw [dict get $w v_rf] $f 2]
+    if {!($v1 >= $v1_floor)} {
+        fail [format "no fundamental at %g Hz on v_rf (|V1| = %g V)" $f $v1]
+    }
+    if {$v2 == 0} {
+        fail "the second harmonic of v_rf is exactly zero; h2_dbc would be minus infinity"
+    }
+    set p1 [expr {$v1 * $v1 / (2.0 * $rload)}]
+
+    # Supplies: mean delivered power p = -v*i over the window.
+    foreach supply {vpa vdrv} {
+        set p [lmap v [dict get $w vs_$supply] i [dict get $w is_$supply] {expr {-$v * $i}}]
+        set pmean($supply) [rbmeas::mean $tw $p]
+        if {$pmean($supply) < 0} {
+            fail [format "supply %s delivers a negative mean power (%g W) in the window: the sign\
+                of is_%s is reversed (ngspice gives the current into the + terminal)" \
+                $supply $pmean($supply) $supply]
+        }
+    }
+    set pdc [expr {$pmean(vpa) + $pmean(vdrv)}]
+    if {!($pdc > 0)} {
+        fail "the supplies deliver no power in the window"
+    }
+
+    # Turn-on: v_drain when v_gsw rises through von_level, over the window's peak; worst period.
+    set gsw [dict get $w v_gsw]
+    set drain [dict get $w v_drain]
+    set ons [rbmeas::crossings $tw $gsw $von_level rise]
+    if {[llength $ons] == 0} {
+        fail "v_gsw never rises through $von_level V in the window"
+    }
+    set dpeak [lindex [rbmeas::extremes $drain] 1]
+    if {!($dpeak > 0)} {
+        fail "v_drain has no positive peak in the window (max $dpeak V)"
+    }
+    set von [tcl::mathfunc::max {*}[lmap tc $ons {
+        expr {100.0 * [rbmeas::at $tw $drain $tc] / $dpeak}
+    }]]
+
+    # Gate edge: 10-90 % rise time and share of time above half swing.
+    lassign [rbmeas::extremes $gsw] gmin gmax
+    set swing [expr {$gmax - $gmin}]
+    set rises [rbmeas::risetimes $tw $gsw [expr {$gmin + 0.1 * $swing}] \
+        [expr {$gmin + 0.9 * $swing}]]
+    if {$swing <= 0 || [llength $rises] == 0} {
+        fail "v_gsw has no whole rising edge in the window (swing $swing V)"
+    }
+    set rise [expr {[tcl::mathop::+ {*}$rises] / [llength $rises]}]
+    set wlen [expr {[lindex $tw end] - [lindex $tw 0]}]
+    set duty [expr {100.0 * [rbmeas::timeabove $tw $gsw [expr {$gmin + 0.5 * $swing}]] / $wlen}]
+
+    lassign [rbmeas::extremes [dict get $w v_vcas]] cmin cmax
+
+    set out [list \
+        pout_dbm     [expr {10.0 * log10($p1 / 1e-3)}] \
+        h2_dbc       [expr {20.0 * log10($v2 / $v1)}] \
+        pdc_mw       [expr {1e3 * $pdc}] \
+        pdrv_mw      [expr {1e3 * $pmean(vdrv)}] \
+        eff_pct      [expr {100.0 * $p1 / $pdc}] \
+        von_pct      $von]
+
+    # Stress: maxima over the whole run, over every vector of the group.
+    foreach {prefix figure needed} $stress {
+        set members [rbmeas::group $vec $prefix]
+        if {[dict size $members]} {
+            lappend out $figure [lindex [rbmeas::worst $members] 0]
+        }
+    }
+
+    lappend out \
+        gsw_rise_ps     [expr {1e12 * $rise}] \
+        gsw_duty_pct    $duty \
+        vcas_ripple_mv  [expr {1e3 * ($cmax - $cmin)}] \
+        periods         $n
+    return $out
+}
+
+proc ::pa_post::main {argv} {
+    set opt [options $argv]
+    set figs [figures [dict get $opt -raw] [dict get $opt -freq] [dict get $opt -periods]]
+    # Format every figure before printing any, so that an error prints none.
+    set lines {}
+    foreach {name value} $figs {
+        if {![string is double -strict $value] || abs($value) > $::rbmeas::DBL_MAX} {
+            fail "figure $name is not a finite number ($value)"
+        }
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    puts [join $lines \n]
+}
+
+if {[catch {::pa_post::main $argv} message]} {
+    puts stderr "pa_post: error: $message"
+    exit 1
+}
+exit 0
