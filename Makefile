@@ -3,7 +3,8 @@
 #   make sim     bench pa at tt in both bands (whole circuit on transistors), results table
 #   make test    make unit, then signoff run of signoff/rose_band.toml, then signoff/pending
 #   make unit    the measurement's tcltest tests
-#   make sweep   the A/B sweep of both bands; writes runs/ab_sweep_*.csv and spice/rb_banks.spice
+#   make sweep   the A/B sweep of both bands (runs/ab_sweep_*.csv), the banks it sizes
+#                (spice/rb_banks.spice), then their trim with the real banks (runs/trim_*.csv)
 #   make iv      DC Id-Vd and drain capacitance of rb_core at tt, ss_hot and ss_cold -> runs/iv.txt
 #
 # Needs: signoff (the project's sign-off command), ngspice, tclsh, the sky130A kit under $PDK_ROOT.
@@ -30,11 +31,13 @@ test: unit
 	@cat signoff/pending
 
 sweep:
-	$(TCLSH) sweep/ab_sweep.tcl -bands "0 1" | tee runs/ab_sweep.log
+	set -o pipefail; $(TCLSH) sweep/ab_sweep.tcl -bands "0 1" -h 5 | tee runs/ab_sweep.log
+	set -o pipefail; $(TCLSH) sweep/ab_sweep.tcl -trim 1 | tee runs/trim.log
 
 iv:
 	@set -o pipefail; for c in tt ss_hot ss_cold; do \
-	  $(SIGNOFF) sim benches/blocks.toml iv --corner $$c | head -n 1 || exit 1; \
+	  out=$$($(SIGNOFF) sim benches/blocks.toml iv --corner $$c) || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | head -n 1; \
 	done | tee runs/iv.txt
 
 clean:

@@ -41,7 +41,7 @@ rload rf 0 50
 .param rl0 = {2*3.14159265*fc*rb_l0/20}
 .meas tran ql_loaded param='2*3.14159265*fc*rb_l0/(rmatch+rl0)'
 
-.options method=gear
+.options method=gear reltol=1e-4
 .tran 0.5p {tstop} 0 1p
 
 .control
@@ -61,12 +61,28 @@ let st_thin_m1 = v(xtop.xcore.mid)
 * thick-oxide devices: drain-to-gate (and source-to-gate where the device is symmetric in use)
 let st_thick_m2 = v(drain) - v(xtop.vcas)
 let st_thick_mdb = abs(v(xtop.xcore.db) - v(xtop.gd))
-LBANK_THICK
+* the load bank's two stacked switches (a-m, m-o): drain-gate and source-gate, both ways
+let st_thick_lb1a = abs(v(xtop.xlb.a) - v(xtop.xlb.g1))
+let st_thick_lb1m = abs(v(xtop.xlb.m) - v(xtop.xlb.g1))
+let st_thick_lb2m = abs(v(xtop.xlb.m) - v(xtop.xlb.g2))
+let st_thick_lb2o = abs(v(o) - v(xtop.xlb.g2))
+* the load-bank gates over either terminal (an off gate must stay below its threshold)
+let st_lbvgs_1a = v(xtop.xlb.g1) - v(xtop.xlb.a)
+let st_lbvgs_1m = v(xtop.xlb.g1) - v(xtop.xlb.m)
+let st_lbvgs_2m = v(xtop.xlb.g2) - v(xtop.xlb.m)
+let st_lbvgs_2o = v(xtop.xlb.g2) - v(o)
+* p-well to deep n-well of each load-bank switch (forward above about 0.6 V)
+let st_pwdn_1 = v(xtop.xlb.pw1) - v(xtop.xlb.dnw1)
+let st_pwdn_2 = v(xtop.xlb.pw2) - v(xtop.xlb.dnw2)
 * MIM capacitors: the voltage across each
 let st_mim_cd1 = abs(v(drain) - v(xtop.xcore.dbm))
 let st_mim_cd2 = abs(v(xtop.xcore.dbm) - v(xtop.xcore.db))
 let st_mim_bias = abs(v(xtop.vcas))
-LBANK_MIM
-write pa.raw v_rf v_drain v_gsw v_vcas vs_vpa is_vpa vs_vdrv is_vdrv st_thin_m1 st_thick_m2 st_thick_mdb st_mim_cd1 st_mim_cd2 st_mim_bias LBANK_LIST
+let st_mim_lb1 = abs(v(x) - v(xtop.xlb.n1))
+let st_mim_lb2 = abs(v(xtop.xlb.n1) - v(xtop.xlb.n2))
+let st_mim_lb3 = abs(v(xtop.xlb.n2) - v(xtop.xlb.a))
+let st_mim_dn1 = abs(v(xtop.xlb.dnw1))
+let st_mim_dn2 = abs(v(xtop.xlb.dnw2))
+write pa.raw v_rf v_drain v_gsw v_vcas vs_vpa is_vpa vs_vdrv is_vdrv st_thin_m1 st_thick_m2 st_thick_mdb st_mim_cd1 st_mim_cd2 st_mim_bias st_thick_lb1a st_thick_lb1m st_thick_lb2m st_thick_lb2o st_lbvgs_1a st_lbvgs_1m st_lbvgs_2m st_lbvgs_2o st_pwdn_1 st_pwdn_2 st_mim_lb1 st_mim_lb2 st_mim_lb3 st_mim_dn1 st_mim_dn2
 .endc
 .end

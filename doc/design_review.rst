@@ -37,8 +37,10 @@ First review
      - The load-bank switch, off in the 2.4 GHz band at ff_cold_lowdrv, sees a 5.9-7 V drain-gate crest
        and its floating gate turns it on every cycle.
      - serious
-     - Two switches in series, every switch node biased to o through large resistors, gate-to-source
-       hold MIMs, every load-bank device in vdg_thick; pa prints the load-bank gate-source maximum.
+     - Two switches in series; every switch terminal biased to VDRV and the gates to 0 V when off
+       (Vgs = -VDRV), the gates floating at RF behind 10 kohm; every load-bank device in vdg_thick; pa
+       prints the load-bank gate-source maximum. The plan's gate-to-source hold MIM was tried and
+       dropped: it let the gate rise above the drain and cut the bank's change (doc/failures.md, 16).
      - row vdg_thick at every corner, band 0; figure lbank_vgs_max_v
      - yes (corners other than tt: pending)
    * - R4
@@ -65,7 +67,9 @@ First review
      - A band change restarts the amplifier mistuned while the load-bank gate behind a large resistor
        still settles.
      - serious
-     - Gate resistor for R*Cg of 5-20 ns; the controller waits 5 x the slowest R*Cg.
+     - The controller waits 5 x the slowest settling, counted in clocks. Departure: the load-bank gates
+       sit behind 10 kohm (R*Cg 0.1-0.25 us, settling about 1.5 us in benches/lbank.sp), not 5-20 ns:
+       1 kohm cost about 4.5 mW of RF loss in the gate resistors; the wait is set to match.
      - logic bench (rb_ctrl) and ``make robust`` band change: not built yet
      - no (pending)
    * - R8
@@ -178,9 +182,12 @@ Second review
      - A load bank with k of 0.25 or less cannot retune C0 from 2.4 to 1.95 GHz: the off bank still adds
        (1-k)*Cb; one switch at k about 0.4 rectifies into a 5.8-9 V crest.
      - serious
-     - Two switches in series with every node biased through large resistors, k about 0.5; fixed C0 and
-       the bank solved together from both bands' picks (sweep/banks.tcl), counting the off bank.
-     - ``make sweep`` (spice/rb_banks.spice); bench pa both bands, rows vdg_thick, pout_typ
+     - Two switches in series with every node biased through resistors; fixed C0 and Cb solved together
+       from both bands' picks (sweep/banks.tcl), counting the off bank, then trimmed with the real banks
+       in the whole circuit. The bank's wells load x to ground (doc/failures.md, 17): its switches are
+       2000 um and its k about 0.75, so each off switch takes more of the x-o voltage than planned.
+     - ``make sweep`` (spice/rb_banks.spice, runs/trim_*.csv); bench pa both bands, rows vdg_thick,
+       pout_typ
      - yes
    * - S2
      - Bank MIMs see up to about 13 V against the kit's 5 V, and nothing checks them.

@@ -14,9 +14,10 @@
 *     doc/failures.md).
 *   L0: loaded Q 5 at 2.4 GHz with R_tot = 10 ohm + L0's own loss (R_tot/4): R_tot 13.3 ohm,
 *     L0 = 5*13.3/(2*pi*2.4 GHz) = 4.42 nH.
-*   Choke Lc = L0/H, H = 3 (finite DC feed, chosen after the comparison of H = 1.5, 3, 5 in runs/).
+*   Choke Lc = L0/H = 0.88 nH, H = 5 (finite DC feed), chosen from the recorded comparison of
+*     H = 1.5, 3, 5 in band 0 (runs/ab_sweep_2g4_h*.csv): most power, and the lowest von at that power.
 .param rb_l0 = 4.42n
-.param rb_h = 3
+.param rb_h = 5
 .param rb_lc = {rb_l0/rb_h}
 .param rb_lm = 1.66n
 .param rb_cm = 3.32p

@@ -1,0 +1,95 @@
+# Design failures met, with cause and fix
+
+Each entry is a failure met while designing Rose Band, its cause, and the fix. Figures are from schematic
+simulations (ngspice with the sky130A models at tt unless said) of the runs named.
+
+## Switch core and network (rb_core, rb_network)
+
+1. **First cut gave 14-15 dBm at 32-34% drain efficiency.** M2 3200 um, M1 1200 um as single instances,
+   match to 15 ohm, ideal 25-ps gate drive (exploration runs, not kept). Cause: M2's channel loss: at
+   Vgs about 1.65 V (vcas 0.97 VDRV less M1's Vds) its on-resistance is about 8 kohm.um, and with the
+   class-E peak of about 0.2 A it burnt 30-37 mW of about 130 mW. A run with an ideal switch of 2 ohm
+   in the same network gave 47%, so the network alone (L0 at loaded Q 5 against unloaded Q 20, the
+   match, the choke) caps the drain efficiency near 55-60%. Fix: M2 widened to 6400 um (twice the peak
+   current in saturation), the match to 10 ohm (more power at the same supply); M1 kept at 1200 um
+   (1500 um gained 0.2 dB but cost the driver about 7 mW).
+2. **The kit's fixed body network de-Q'd the class-E shunt capacitance.** Every MOS instance of the
+   kit has rbodymod = 1 with 50 ohm per body branch whatever its width. One 6400-um M2 put about
+   100 ohm in series with its own drain junction, which is most of Cs (about 30 ohm of reactance at
+   2.4 GHz). Fix: M1, M2 and the drain-bank switch written as tapped units of 50-100 um (as drawn),
+   each with its own body network: +0.6 dB and +6 points of drain efficiency at the same tuning
+   (exploration run at tt, 2.4 GHz, rl 10 ohm, H 5). rb_lbank met the same (entry 11).
+3. **Cj0 of the cascoded switch is no junction law near 0 V.** `make iv` read 13 pF at 0 V against
+   2.9 pF at 1.5 V: with the drain below vcas - Vth, M2 conducts and M1's drain, M2's source and M2's
+   gate capacitance join the drain node. Fix: the sweep fits Cj0/(1+v/Vbi)^m to the drain capacitance
+   at 1.5, 3 and 4.5 V (switch off), the range the drain spends its off time in; three points of this
+   switch fit no Vbi, so the fit keeps the reference's Vbi = 0.69 V and fits m and Cj0.
+4. **The sweep's metric alone picks a crest.** |v_s * i_cs| at turn-on also vanishes where the switch
+   turns on at the drain's crest (dv_s/dt = 0), and the first sweep picked points with von 99% and
+   13 dBm. Fix: the pick is the least |v_s*i_cs| among points with enough power (16.5 dBm) whose von is
+   within a bound (15%, raised in steps of 5 only when no point with that power meets it; the record
+   says so).
+5. **Bench iv: a measure at the sweep's last point failed.** `meas dc ... at=3.0` on a sweep ending at
+   3.0 V found nothing. Fix: the sweep runs to 3.01 V.
+6. **Bench iv: a figure of an earlier analysis vanished.** ngspice makes a new plot for each `ac`; a
+   vector computed in the first was gone when echoed after the last. Fix: each figure is echoed right
+   after its own analysis.
+
+## Measurement (meas/)
+
+7. **Vector names in the raw file.** ngspice writes a `let` vector as `v(name)` or `i(name)`, not the
+   bare name the bench gave it. Fix: the reader strips that wrapper; two vectors that end up with the same
+   name are an error.
+8. **Slow post script.** Maxima of 30,000-point lists through `tcl::mathfunc::max {*}$list` took 0.7 s.
+   Fix: plain loops, 0.35 s.
+
+## Driver (rb_driver)
+
+9. **Duty 65% on the first cut.** The NAND's 4-um pfet against a 6-um nfet stack made its rise slow.
+   Fix: narrow carrier nfet on top, en nfet 3x at the bottom, pfet 2.1x; both gsw edge paths balanced for
+   pfet and nfet delay (duty 48.2-52.3% over the corners).
+10. **Guard: tripped in normal running at ss_cold; its average settled too slowly; the soft turn-off
+    stalled.** A long-channel detector's threshold tracked VDRV - |Vthp| (|Vthp| about 1 V at L 1) and
+    fell to 0.50 VDRV; a 60-fF average capacitor gave tau 3 ns; a weak pull-up alone took 4-10 ns to
+    move n3 (2.2 pF) to the last stage's threshold. Fix: a 2/3 divider into a balanced minimum-length
+    inverter; 15 fF (tau 1.0-1.9 ns); a pre-charge nfet gated by gsw that shuts itself off as gsw falls,
+    then a 7.9-kohm ramp resistor (ramp 2.1-4.1 ns over the corners). Missed: gsw edges are 44-60 ps
+    against the 40-ps target (a four-stage taper from a 30-fF input).
+
+## Band banks (rb_lbank, rb_bankdrv)
+
+11. **One large load-bank switch burnt power in its body network.** The fixed 50-ohm body network
+    cost 15.6 mW in the off state at 9 V with one 6000-um device per switch, 1.6 mW as 60 units. Fix:
+    repeated tapped units (rows of ten 100-um units).
+12. **The kit's junction cards stall the transient.** The deep-n-well diodes' rs = 900e-12 with area in
+    um^2 becomes about 1e-13 ohm; ngspice-45 transients failed with "timestep too small" or ran 30x
+    slower with wrong currents (4.8 mW read against 1.5 mW). Fix: local copies of the two cards with the
+    same parameters less rs (rb_lbank_pw2dn, rb_lbank_ps2dn; junction voltages agree within 30 mV).
+13. **Floating p-wells stalled ngspice at the default tolerance.** Fix: reltol = 1e-4 in the benches.
+14. **The deep n-well followed its p-well too closely** (72%), putting the well-to-substrate junction
+    0.5-0.6 V forward. Fix: a 1.2-pF MIM from each deep n-well to vss.
+15. **Terminal bias too slow, glb not stiff.** Fix: 50k/33k bias resistors; an 8/16-um glb inverter.
+16. **The gate hold MIM of the plan hurt.** 5 x Cgd (15.5 pF) from gate to source let the gate rise
+    0.16 V above the drain and cut the bank's change from 0.62 to 0.54 pF. Fix: none fitted; the off
+    gates sit at 0 V with every switch terminal at VDRV (Vgs = -VDRV), floating at RF behind 10 kohm.
+    The gate R*C is therefore 0.1-0.25 us, not the plan's 5-20 ns: the controller (not built yet) must
+    wait about 1.5 us after a band change (doc/design_review.rst, R7).
+17. **The load bank's wells took band 0 from 17 to 14 dBm.** With the first cut's 9000-um switches
+    sized from the A/B sweep, the confirmation run (bench pa, tt) gave 14.1 dBm and 12.9% in band 0
+    where the sweep's continuous C0 had given 17.0 dBm. Cause: rb_lbank is no two-terminal part in the
+    amplifier: its inner nodes a and m swing with x (a by about 9 V peak to peak), and their junctions
+    to the p-wells, the p-well to deep-n-well and the deep-n-well to substrate junctions (and the
+    deep-n-well MIM) form a capacitive path to ground inside the series resonator. A bench of the bank
+    alone between two low-impedance sources does not see it. Shown by three runs at the same tuning:
+    the bank replaced by its x-o capacitance, 16.9 dBm; the bank without its wells' junctions,
+    17.2 dBm; the bank as drawn, 14.1 dBm; and no fixed C0 recovered it (runs/trim_2g4_c0_9000um.csv:
+    at most 14.2 dBm). Fix: switches of 2000 um (wells scaled with them), the bank's k raised to
+    about 0.75 to keep its change, and a trim of C0 and Cb with the real banks in the whole circuit
+    (make sweep, runs/trim_*.csv). The price: about 1.9 ohm per switch when on, and a larger share of
+    the x-o voltage on the off switches (row vdg_thick).
+18. **Tapping the driver's large devices changed little.** Writing its devices over 60 um as tapped
+    units gained 2-4 ps on the edges and nothing in power: its edges are set by how fast the last
+    stage's input swings and by the last stage's own drains. Upsizing for 40 ps (last stage 1250 um)
+    reached 39.7/38.6 ps at tt for 39 mW but broke the duty (53.3-54.4% at ss_cold, 46.9-47.4% at
+    ss_hot) or the input (30.55 fF at ff_hot). Not fixed: the edges stay at 42-57 ps; a fifth stage
+    is the next try.
