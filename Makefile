@@ -16,10 +16,15 @@ CONFIG := signoff/rose_band.toml
 
 .PHONY: sim test unit sweep iv clean
 
+# signoff sim exits 1 when a row is missed: that is a result (the table, signoff/pending); a run that
+# gave no value, or any other exit, fails the target.
 sim:
-	$(SIGNOFF) sim $(CONFIG) pa --corner tt --at band=0,1
-	@echo
-	@cat build/signoff/rose_band.sim.pa/spec/table.md
+	@rc=0; $(SIGNOFF) sim $(CONFIG) pa --corner tt --at band=0,1 || rc=$$?; \
+	  table=build/signoff/rose_band.sim.pa/spec/table.md; \
+	  [ -f $$table ] || { echo "make sim: no results table ($$table)" >&2; exit 1; }; \
+	  echo; cat $$table; \
+	  if [ $$rc -gt 1 ] || grep -q 'not measured' $$table; then echo "make sim: a run failed (exit $$rc)" >&2; exit 1; fi; \
+	  [ $$rc -eq 0 ] || echo "make sim: rows missed at tt are listed in signoff/pending"
 
 unit:
 	$(TCLSH) tests/all.tcl

@@ -37,15 +37,39 @@ Blocks (one file each in `spice/`, the reason for each size beside the device): 
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic simulations (ngspice, sky130A models; nothing is drawn or extracted yet),
+from `signoff run signoff/rose_band.toml` (bench pa, the whole circuit on transistors, and
+`meas/pa_post.tcl`), the run that `make test` and CI make; the same tt values are in
+`runs/confirm.txt`. "Worst" is over the five corners and both bands.
+
+| row | limit | tt, 2.4 GHz | tt, 1.95 GHz | worst over corners | status |
+|---|---|---|---|---|---|
+| pout_typ: Pout into 50 ohm at typical | >= 16 dBm | 16.70 | 16.72 | (tt only) | met |
+| pout_min: Pout, every corner | >= 13 dBm | 16.70 | 16.72 | 12.57 (ss_hot, 1.95 GHz) | missed at ss_hot: pending |
+| eff_overall: Pout/(Pdc+Pdriver) | >= 25 % | 22.1 | 22.4 | 14.4 (ss_hot, 1.95 GHz) | missed: pending |
+| von_ratio: drain at turn-on / peak | <= 15 % | 42.8 | 64.8 | 84.6 (ff_hot, 1.95 GHz) | missed: pending |
+| vds_thin: M1 peak Vds | <= 1.98 V | 1.48 | 1.48 | 1.68 (ff_hot) | met |
+| vdg_thick: thick devices' peak Vdg | <= 5.5 V | 4.38 | 2.67 | 4.90 (ff_hot, 2.4 GHz) | met |
+| pdc_total: DC power, driver included | <= 220 mW | 212.1 | (2.4 GHz only) | (tt only) | met |
+| pout_mismatch: 8 fixed-seed samples | >= 16 dBm | 16.67-16.76 over 16 runs | | | met |
+| von_mismatch: 8 fixed-seed samples | <= 15 % | 41.5-65.6 over 16 runs | | | missed: pending |
+| vmim (project row): MIM peak voltage | <= 5 V | 3.46 | 2.72 | 3.88 (ff_hot, 2.4 GHz) | met |
+| h2 (stretch) | <= -30 dBc | -24.5 | -28.3 | (tt only) | missed (stretch) |
+| eff_typ (stretch) | >= 35 % | 22.1 | 22.4 | (tt only) | missed (stretch) |
+| model_agreement, logic_bench, logic_reset, flow_* | | | | | not built yet: pending |
+
+Also from that run, at tt, 2.4 / 1.95 GHz: driver supply 34.6 / 28.4 mW, gsw rise 51 ps, duty 50.8 /
+50.9 %, vcas ripple 97 / 92 mV, loaded Q 5.0 / 5.5. One bench pa run takes 17.4 s (2.4 GHz) and 21.3 s
+(1.95 GHz) on one core (ngspice alone, tt). The A/B sweep (runs/ab_sweep_*.csv) reached 17.4 dBm with
+continuous capacitances; the real banks cost about 0.7 dB (runs/trim_*.csv, doc/failures.md).
 
 ## Commands
 
-Set up and run on a fresh machine of this kind (Debian with ngspice, tclsh, the sky130A kit under
-`$PDK_ROOT` and the `signoff` command):
+On a fresh machine of this kind (Debian, as root, with ngspice, the sky130A kit under `$PDK_ROOT` and
+the `signoff` command; `setup.sh` installs the rest and says what is missing):
 
-    make sim     # the main job: bench pa at tt in both bands, whole circuit, and its results table
-    make test    # what CI runs (.ci/run installs the packages first): make unit, signoff run, pending list
+    bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
+    bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
 Other targets: `make unit` (the measurement's tests), `make sweep` (the A/B sweep; recorded, never in
 CI), `make iv` (DC Id-Vd and drain capacitance of the switch core at tt, ss_hot, ss_cold).
