@@ -243,6 +243,31 @@ proc choose {okrows pmin vonmax} {
     return [list $best $why]
 }
 
+# One point's figures from its POINT line: the six measures, checked; returns {ok vi pout eff von vdpk
+# pdc} or {failed reason}. Cs(v_s) is the switch's junction law plus the extra capacitance cdb.
+proc point_figures {rest cj0 vbi mj cdb} {
+    global vpa
+    set vals [split [string trim $rest]]
+    if {[llength $vals] != 6} { return [list failed "a measure failed: $rest"] }
+    foreach x $vals { if {![string is double -strict $x]} { return [list failed "a measure failed: $rest"] } }
+    lassign $vals pav ipa vdpk vson dvson tson
+    set pdc [expr {-$ipa * $vpa}]
+    if {$pav <= 0 || $pdc <= 0} { return [list failed "no power: $rest"] }
+    set cs [expr {$cj0 * pow(1 + max($vson, 0) / $vbi, -$mj) + $cdb}]
+    return [list ok [expr {abs($vson * $cs * $dvson)}] [expr {10 * log10($pav / 1e-3)}] \
+        [expr {100 * $pav / $pdc}] [expr {100 * $vson / $vdpk}] $vdpk $pdc]
+}
+
+# Writes the rows of a record to the open channel f; returns those that ran.
+proc record_rows {f rows} {
+    set okrows {}
+    dict for {key row} $rows {
+        puts $f [join $row ,]
+        if {[lindex $row 4] eq "ok"} { lappend okrows $row }
+    }
+    return $okrows
+}
+
 # One ngspice session; returns the lines it printed. A session that ends early leaves its points unrun.
 proc run_session {dir} {
     set log [file join $dir sweep.log]
@@ -337,17 +362,12 @@ proc trim_sweep {band param values tag} {
     foreach v $values { dict set rows $v [list $param $v "" "" "not run" "" "" "" "" "" "" "the session ended first"] }
     foreach l $lines {
         if {![regexp {^POINT (\S+) (\S+) (.*)$} $l -> name v rest]} continue
-        set vals [split [string trim $rest]]
-        set ok [expr {[llength $vals] == 6}]
-        foreach x $vals { if {![string is double -strict $x]} { set ok 0 } }
-        if {!$ok} { dict set rows $v [list $param $v "" "" failed "" "" "" "" "" "" "a measure failed: $rest"]; continue }
-        lassign $vals pav ipa vdpk vson dvson tson
-        set pdc [expr {-$ipa * $vpa}]
-        if {$pav <= 0 || $pdc <= 0} { dict set rows $v [list $param $v "" "" failed "" "" "" "" "" "" "no power"]; continue }
-        set cs [expr {$cj0 * pow(1 + max($vson, 0) / $vbi, -$mj)}]
-        set vi [expr {abs($vson * $cs * $dvson)}]
-        dict set rows $v [list $param $v "" "" ok $vi [expr {10 * log10($pav / 1e-3)}] \
-            [expr {100 * $pav / $pdc}] [expr {100 * $vson / $vdpk}] $vdpk $pdc ""]
+        set r [point_figures $rest $cj0 $vbi $mj 0]
+        if {[lindex $r 0] ne "ok"} {
+            dict set rows $v [list $param $v "" "" failed "" "" "" "" "" "" [lindex $r 1]]
+        } else {
+            dict set rows $v [list $param $v "" "" {*}$r ""]
+        }
     }
     set csv [file join $csvdir trim_$tag.csv]
     set f [open $csv w]
@@ -355,11 +375,7 @@ proc trim_sweep {band param values tag} {
         $param swept, the other bank values of spice/rb_banks.spice; written by sweep/ab_sweep.tcl -trim 1"
     puts $f "# vi uses the switch's junction law alone (Cj0 [format %.4e $cj0] F, m [format %.4f $mj]); pout_dbm is the total power in the load"
     puts $f "param,value,-,-,status,vi_turnon_w,pout_dbm,eff_pct,von_pct,vd_peak_v,pdc_w,note"
-    set okrows {}
-    dict for {k row} $rows {
-        puts $f [join $row ,]
-        if {[lindex $row 4] eq "ok"} { lappend okrows $row }
-    }
+    set okrows [record_rows $f $rows]
     lassign [choose $okrows [dict get $opt -pmin] [dict get $opt -vonmax]] best why
     if {$best eq ""} { close $f; puts stderr "ab_sweep: trim $tag: no point ran (see $dir/sweep.log)"; exit 1 }
     puts $f "# pick: [join $best ,] ($why)"
@@ -465,26 +481,13 @@ foreach band [dict get $opt -bands] {
         foreach l $lines {
             if {![regexp {^POINT (\S+) (\S+) (.*)$} $l -> A B rest]} continue
             lassign [dict get $rows "$A $B"] - - c0 cdb
-            set vals [split [string trim $rest]]
-            set ok [expr {[llength $vals] == 6}]
-            foreach v $vals { if {![string is double -strict $v]} { set ok 0 } }
             lappend done "$A $B"
-            if {!$ok} {
-                dict set rows "$A $B" [list $A $B $c0 $cdb failed "" "" "" "" "" "" "a measure failed: $rest"]
-                continue
+            set r [point_figures $rest $cj0 $vbi $mj $cdb]
+            if {[lindex $r 0] ne "ok"} {
+                dict set rows "$A $B" [list $A $B $c0 $cdb failed "" "" "" "" "" "" [lindex $r 1]]
+            } else {
+                dict set rows "$A $B" [list $A $B $c0 $cdb {*}$r ""]
             }
-            lassign $vals pav ipa vdpk vson dvson tson
-            set pdc [expr {-$ipa * $vpa}]
-            if {$pav <= 0 || $pdc <= 0} {
-                dict set rows "$A $B" [list $A $B $c0 $cdb failed "" "" "" "" "" "" "no power: $rest"]
-                continue
-            }
-            set cs [expr {$cj0 * pow(1 + max($vson, 0) / $vbi, -$mj) + $cdb}]
-            set vi [expr {abs($vson * $cs * $dvson)}]
-            set pout [expr {10 * log10($pav / 1e-3)}]
-            set eff [expr {100 * $pav / $pdc}]
-            set von [expr {100 * $vson / $vdpk}]
-            dict set rows "$A $B" [list $A $B $c0 $cdb ok $vi $pout $eff $von $vdpk $pdc ""]
         }
         set left {}
         foreach p $todo {
@@ -509,11 +512,7 @@ foreach band [dict get $opt -bands] {
         $cj0 $vbi $mj $probe]
     puts $f "# pout_dbm is the total power in the 50-ohm load (all harmonics), eff_pct = pout/P(VPA) (drain only)"
     puts $f "A,B,c0_f,cdb_f,status,vi_turnon_w,pout_dbm,eff_pct,von_pct,vd_peak_v,pdc_w,note"
-    set okrows {}
-    dict for {key row} $rows {
-        puts $f [join $row ,]
-        if {[lindex $row 4] eq "ok"} { lappend okrows $row }
-    }
+    set okrows [record_rows $f $rows]
     lassign [choose $okrows [dict get $opt -pmin] [dict get $opt -vonmax]] best why
     if {$best eq ""} {
         close $f

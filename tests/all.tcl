@@ -37,6 +37,9 @@ foreach file $files {
 
 puts [format "all.tcl: %d files, Total %d Passed %d Skipped %d Failed %d" [llength $files] \
     $sum(Total) $sum(Passed) $sum(Skipped) $sum(Failed)]
+# the plain closing line: files that stopped early count as failed
+set stopped [expr {[llength $bad] && $sum(Failed) == 0 ? [llength $bad] : 0}]
+puts [format "unit: %d passed, %d failed, %d skipped" $sum(Passed) [expr {$sum(Failed) + $stopped}] $sum(Skipped)]
 if {[llength $bad] || $sum(Total) == 0} {
     puts "all.tcl: FAILED: [join $bad {, }]"
     exit 1

@@ -17,8 +17,11 @@ some of them, as said.
 | iv.txt | `make iv` | DC Id-Vd and drain capacitance of rb_core at tt, ss_hot, ss_cold |
 | ci_time.txt | `.ci/run` on a clean clone | CI's time |
 
-The A/B sweeps and the H comparison ran before rb_driver's large devices were written as tapped units
-(same sizes; 2-4 ps faster edges, the same power, in benches/driver.sp at the five corners); the trims
-and the confirmation ran with the committed rb_driver. The A/B sweep's power is the total in the 50-ohm
+The H comparison ran before rb_driver's large devices were written as tapped units (same sizes; 2-4 ps
+faster edges and the same power in benches/driver.sp at the five corners). The A/B sweep of both bands
+was run again afterwards with the committed circuit (the records ab_sweep_2g4.csv and ab_sweep_1g95.csv
+are that run): both picks came out the same as the ones banks.log and the trims used (band 0 A 0.98,
+B 0.20, 16.96 dBm; band 1 A 0.90, B 0.30, 16.82 dBm), so the banks were not sized again. The trims and
+the confirmation ran with the committed circuit. The A/B sweep's power is the total in the 50-ohm
 load and its efficiency the drain's alone (P(VPA)); bench pa's pout_dbm is the fundamental and its
 eff_pct counts the driver's supply too.
