@@ -71,6 +71,10 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
+CI (`.ci/run`, which runs `bash setup.sh && make test`) took 75 s on a clean clone with an empty HOME on
+this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF OPEN; about 26 bench pa runs of 17-21 s on one
+core each, so roughly 4 minutes on 2 cores.
+
 Other targets: `make unit` (the measurement's tests), `make sweep` (the A/B sweep; recorded, never in
 CI), `make iv` (DC Id-Vd and drain capacitance of the switch core at tt, ss_hot, ss_cold).
 
