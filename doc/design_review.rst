@@ -42,7 +42,7 @@ First review
        prints the load-bank gate-source maximum. The plan's gate-to-source hold MIM was tried and
        dropped: it let the gate rise above the drain and cut the bank's change (doc/failures.md, 16).
      - row vdg_thick at every corner, band 0; figure lbank_vgs_max_v
-     - yes (corners other than tt: pending)
+     - yes (met at every corner, worst 4.90 V at ff_hot in band 0)
    * - R4
      - The high-pass L-match is capacitive at 1.95 GHz, so C0 must grow by far more than 50% and the
        optimum A lies below the planned range.
@@ -131,7 +131,10 @@ First review
    * - m7
      - The off load-bank node pumps o's DC level; a 100-kohm bias of o settles in microseconds.
      - minor
-     - o goes to 0 V through a few kohm in rb_lbank.
+     - o goes through about 5 kohm (res_high_po) to the bank's own bias level in rb_lbank: 0 V in the
+       1.95 GHz band and VDRV in the 2.4 GHz band, where every off switch terminal sits at VDRV and its
+       gate at 0 V (a departure from the plan's 0 V: with o at 0 V the lower off switch's gate rose
+       0.7 V above its source).
      - bench pa (the window is steady: o's level)
      - yes
    * - m8
