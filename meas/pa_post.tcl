@@ -1,28 +1,10 @@
-# pa_post: the figures of bench pa, from the raw file of its whole-circuit transient.
-#
-# Run by signoff from the project root after bench pa, as `tclsh meas/pa_post.tcl`, with
-#   SIGNOFF_DIR   the run folder, which holds pa.raw
-#   SIGNOFF_BAND  0.0 (carrier 2.4 GHz) or 1.0 (carrier 1.95 GHz)
-# By hand: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N?
-#
-# Prints one figure a line, "name = number", and nothing else on stdout. On any error it prints no
-# figure at all, writes the reason on stderr and exits with status 1.
-#
-# The window is the last N whole carrier periods (N = 10 unless -periods), ending at the last time
-# point; the run must hold at least 2 more periods before it. Supply powers are means over the
-# window of p = -v*i (ngspice gives the current into the + terminal, so a supply that delivers power
-# has p > 0); harmonics are Fourier coefficients over the window. The stress figures are maxima over
-# the whole run, start-up included.
-
 lappend auto_path [file dirname [file normalize [info script]]]
 package require rbmeas 1.0
 
 namespace eval ::pa_post {
-    # Carrier of each band, Hz.
-    variable carrier [dict create 0 2.4e9 1 1.95e9]
-    # Vectors the deck must write.
+    variable carrier [dict create 0 2.4e9 1 1.95e9] ;# per band (Hz)
     variable required {time v_rf v_drain v_gsw v_vcas vs_vpa is_vpa vs_vdrv is_vdrv}
-    # Stress groups: prefix, figure, required?
+    # stress prefix, figure, required
     variable stress {
         st_thin_  vds_thin_v      1
         st_thick_ vdg_thick_v     1
@@ -30,21 +12,18 @@ namespace eval ::pa_post {
         st_lbvgs_ lbank_vgs_max_v 0
         st_pwdn_  pw_dnw_max_v    0
     }
-    # Instant of turn-on: v_gsw rising through this level (V).
-    variable von_level 0.4
-    # Periods the run must hold before the window.
-    variable lead_periods 2
-    # |V1| below this is no fundamental (V); 1 nV is -187 dBm in 50 ohms.
+    variable von_level 0.4   ;# turn-on level of v_gsw (V)
+    variable lead_periods 2  ;# periods before the window
+    variable rload 50.0      ;# load (ohm)
+    # A fundamental under 1 nV (-187 dBm in 50 ohms) counts as none.
     variable v1_floor 1e-9
-    # Load resistance (ohm).
-    variable rload 50.0
 }
 
 proc ::pa_post::fail {message} {
     return -code error -errorcode {PA_POST} $message
 }
 
-# Options from the command line, defaults from the environment.
+# options over environment defaults
 proc ::pa_post::options {argv} {
     variable carrier
     set opt [dict create -raw "" -freq "" -periods 10]
@@ -86,7 +65,7 @@ proc ::pa_post::options {argv} {
     return $opt
 }
 
-# All figures of one run, as a list of name value pairs in print order.
+# name value pairs in print order
 proc ::pa_post::figures {rawfile f n} {
     variable required
     variable stress
@@ -109,7 +88,7 @@ proc ::pa_post::figures {rawfile f n} {
         fail "raw file $rawfile lacks the vector(s) [join $missing {, }]"
     }
 
-    # Window: the last n whole periods, with lead_periods more before it.
+    # last n whole periods
     set t [dict get $vec time]
     set period [expr {1.0 / $f}]
     set tend [lindex $t end]
@@ -126,7 +105,7 @@ proc ::pa_post::figures {rawfile f n} {
         dict set w $name [rbmeas::slice $t [dict get $vec $name] $tstart]
     }
 
-    # Output: the fundamental and the second harmonic of v_rf.
+    # fundamental and second harmonic
     set v1 [rbmeas::harmonic $tw [dict get $w v_rf] $f 1]
     set v2 [rbmeas::harmonic $tw [dict get $w v_rf] $f 2]
     if {!($v1 >= $v1_floor)} {
@@ -137,7 +116,7 @@ proc ::pa_post::figures {rawfile f n} {
     }
     set p1 [expr {$v1 * $v1 / (2.0 * $rload)}]
 
-    # Supplies: mean delivered power p = -v*i over the window.
+    # mean delivered supply power
     foreach supply {vpa vdrv} {
         set p [lmap v [dict get $w vs_$supply] i [dict get $w is_$supply] {expr {-$v * $i}}]
         set pmean($supply) [rbmeas::mean $tw $p]
@@ -152,7 +131,7 @@ proc ::pa_post::figures {rawfile f n} {
         fail "the supplies deliver no power in the window"
     }
 
-    # Turn-on: v_drain when v_gsw rises through von_level, over the window's peak; worst period.
+    # drain at turn-on, worst period
     set gsw [dict get $w v_gsw]
     set drain [dict get $w v_drain]
     set ons [rbmeas::crossings $tw $gsw $von_level rise]
@@ -167,7 +146,7 @@ proc ::pa_post::figures {rawfile f n} {
         expr {100.0 * [rbmeas::at $tw $drain $tc] / $dpeak}
     }]]
 
-    # Gate edge: 10-90 % rise time and share of time above half swing.
+    # gate rise and duty
     lassign [rbmeas::extremes $gsw] gmin gmax
     set swing [expr {$gmax - $gmin}]
     set rises [rbmeas::risetimes $tw $gsw [expr {$gmin + 0.1 * $swing}] \
@@ -189,7 +168,7 @@ proc ::pa_post::figures {rawfile f n} {
         eff_pct      [expr {100.0 * $p1 / $pdc}] \
         von_pct      $von]
 
-    # Stress: maxima over the whole run, over every vector of the group.
+    # Stress maxima are taken over the whole run, start-up included, and not over the window.
     foreach {prefix figure needed} $stress {
         set members [rbmeas::group $vec $prefix]
         if {[dict size $members]} {
@@ -208,7 +187,7 @@ proc ::pa_post::figures {rawfile f n} {
 proc ::pa_post::main {argv} {
     set opt [options $argv]
     set figs [figures [dict get $opt -raw] [dict get $opt -freq] [dict get $opt -periods]]
-    # Format every figure before printing any, so that an error prints none.
+    # Every figure is formatted before the first is printed, to avoid partial output on error.
     set lines {}
     foreach {name value} $figs {
         if {![string is double -strict $value] || abs($value) > $::rbmeas::DBL_MAX} {

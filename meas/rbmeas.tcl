@@ -1,14 +1,3 @@
-# rbmeas: waveform measurement for the Rose Band power amplifier benches.
-#
-# Reads an ngspice raw file (binary, as ngspice writes it by default, or the ASCII "Values:" form)
-# and measures its vectors: window selection, trapezoid means, Fourier coefficients, level crossings
-# and the worst-of pick over a group of vectors. Plain Tcl 8.6, no compiled extension.
-#
-# Conventions. A waveform is a pair of equal-length lists: the scale t (seconds, increasing, uneven
-# steps) and the values y. Between two samples a waveform is taken as linear, so values at an instant
-# are linear interpolations and integrals are sums of trapezoids. Every error is raised with
-# `error MESSAGE "" {RBMEAS ...}` and a message that names the file or the quantity at fault.
-
 package require Tcl 8.6
 
 namespace eval ::rbmeas {
@@ -16,19 +5,16 @@ namespace eval ::rbmeas {
         crossings timeabove risetimes extremes worst
 }
 
-# Largest finite double; anything beyond it is infinite.
+# largest finite double
 set ::rbmeas::DBL_MAX 1.7976931348623157e308
 
 proc ::rbmeas::Fail {code message} {
     return -code error -errorcode [list RBMEAS $code] $message
 }
 
-# ------------------------------------------------------------------------------------------------
-# Raw file reader
-# ------------------------------------------------------------------------------------------------
+# RAW FILE READER
 
-# Name of a vector without ngspice's type wrapper: ngspice writes a voltage vector made by `let x`
-# as "v(x)" and a current vector as "i(x)"; "time" stays "time".
+# strip the v() or i() wrapper
 proc ::rbmeas::plainname {rawname} {
     if {[regexp {^[vViI]\((.+)\)$} $rawname -> inner]} {
         return $inner
@@ -36,10 +22,7 @@ proc ::rbmeas::plainname {rawname} {
     return $rawname
 }
 
-# readraw FILE -> dict: plain vector name -> list of values, in the file's order (scale first).
-# Accepts one real plot, padded, as ngspice's `write` makes it. Anything else is an error: a missing
-# or empty file, a header line not understood, fewer or more data than the header promises, a value
-# that is not a finite number, a scale that goes back in time.
+# name -> values, scale first
 proc ::rbmeas::readraw {file} {
     if {![file exists $file]} {
         Fail NOFILE "raw file $file does not exist"
@@ -55,7 +38,7 @@ proc ::rbmeas::readraw {file} {
         Fail EMPTY "raw file $file is empty"
     }
 
-    # Header: "Key: value" lines up to the "Binary:" or "Values:" line.
+    # header lines
     set pos 0
     set lineno 0
     set nvars -1
@@ -82,7 +65,7 @@ proc ::rbmeas::readraw {file} {
         set value [string trim $value]
         switch -- [string tolower $key] {
             title - date - command - plotname - option {
-                # Free text.
+                # free text
             }
             flags {
                 set flags [string tolower $value]
@@ -169,8 +152,7 @@ proc ::rbmeas::readraw {file} {
     return $vectors
 }
 
-# One line of the variable list: "<tab>index<tab>name<tab>type" and, optionally, ngspice's plot
-# attributes (min= max= color= grid= plot=).
+# index, name, type, plot attributes
 proc ::rbmeas::VariableName {file lineno vline i} {
     set fields [regexp -all -inline {\S+} $vline]
     if {[llength $fields] < 3 || [lindex $fields 0] ne $i} {
@@ -185,7 +167,7 @@ proc ::rbmeas::VariableName {file lineno vline i} {
     return [lindex $fields 1]
 }
 
-# Binary data: npoints rows of nvars little-endian doubles, exactly.
+# little-endian doubles, row-major
 proc ::rbmeas::BinaryColumns {file data pos nvars npoints} {
     set count [expr {$nvars * $npoints}]
     set want [expr {8 * $count}]
@@ -202,7 +184,7 @@ proc ::rbmeas::BinaryColumns {file data pos nvars npoints} {
     return [Columns $flat $nvars]
 }
 
-# ASCII data: for each point, its index and then nvars numbers, separated by white space.
+# point index, then its values
 proc ::rbmeas::AsciiColumns {file text nvars npoints} {
     set tokens [regexp -all -inline {\S+} $text]
     set want [expr {($nvars + 1) * $npoints}]
@@ -237,8 +219,7 @@ proc ::rbmeas::AsciiColumns {file text nvars npoints} {
     return [Columns $flat $nvars]
 }
 
-# Split a row-major list (n values a row) into its n columns. The loop is generated for n so that
-# it is byte-compiled: one pass over the data.
+# The loop is generated for n columns so that it is byte-compiled and reads the data in one pass.
 proc ::rbmeas::Columns {flat n} {
     set names {}
     set body {}
@@ -257,7 +238,7 @@ proc ::rbmeas::Columns {flat n} {
 }
 
 proc ::rbmeas::CheckFinite {file name values} {
-    # A comparison with NaN is false, so a NaN fails the test as an infinity does.
+    # A NaN fails both comparisons, as an infinity does.
     set big $::rbmeas::DBL_MAX
     set small [expr {-$big}]
     set k 0
@@ -282,24 +263,21 @@ proc ::rbmeas::CheckScale {file name t} {
     }
 }
 
-# group VECTORS PREFIX -> dict of the vectors whose plain name starts with PREFIX (file order).
+# vectors by name prefix
 proc ::rbmeas::group {vectors prefix} {
     return [dict filter $vectors key ${prefix}*]
 }
 
-# ------------------------------------------------------------------------------------------------
-# Window and interpolation
-# ------------------------------------------------------------------------------------------------
+# WINDOW AND INTERPOLATION
 
-# locate T TS -> index i of the segment holding TS: t(i) <= TS < t(i+1), by bisection;
-# the last segment when TS is the last time point.
+# segment of ts by bisection
 proc ::rbmeas::locate {t ts} {
     set lo 0
     set hi [expr {[llength $t] - 1}]
     if {$hi < 1 || $ts < [lindex $t 0] || $ts > [lindex $t end]} {
         Fail RANGE "time $ts lies outside the run ([lindex $t 0] .. [lindex $t end])"
     }
-    # Invariant: t(lo) <= ts, and ts < t(hi) or hi is the last point.
+    # t(lo) <= ts < t(hi), or hi last
     while {$hi - $lo > 1} {
         set mid [expr {($lo + $hi) / 2}]
         if {[lindex $t $mid] <= $ts} {
@@ -311,7 +289,7 @@ proc ::rbmeas::locate {t ts} {
     return $lo
 }
 
-# at T Y TS -> y(TS), linear between the samples around TS.
+# linear value at ts
 proc ::rbmeas::at {t y ts} {
     set i [locate $t $ts]
     return [Lerp [lindex $t $i] [lindex $y $i] [lindex $t $i+1] [lindex $y $i+1] $ts]
@@ -324,8 +302,7 @@ proc ::rbmeas::Lerp {t0 y0 t1 y1 ts} {
     return [expr {$y0 + ($y1 - $y0) * ($ts - $t0) / ($t1 - $t0)}]
 }
 
-# slice T Y TS -> the values of Y from TS to the end, the first one interpolated at TS, so that a
-# window [TS, t_end] covers exactly the asked length. (slice T T TS gives the window's time.)
+# The first value is interpolated at ts so that the window spans exactly the asked length.
 proc ::rbmeas::slice {t y ts} {
     set i [locate $t $ts]
     if {[lindex $t $i] == $ts} {
@@ -335,11 +312,9 @@ proc ::rbmeas::slice {t y ts} {
     return [linsert [lrange $y $i+1 end] 0 $first]
 }
 
-# ------------------------------------------------------------------------------------------------
-# Integrals and harmonics
-# ------------------------------------------------------------------------------------------------
+# INTEGRALS AND HARMONICS
 
-# integral T Y = sum over segments of (t(k+1) - t(k)) * (y(k) + y(k+1)) / 2
+# trapezoid integral
 proc ::rbmeas::integral {t y} {
     set sum 0.0
     set tp [lindex $t 0]
@@ -352,7 +327,7 @@ proc ::rbmeas::integral {t y} {
     return $sum
 }
 
-# mean T Y = integral(Y dt) / (t_end - t_0)
+# trapezoid mean
 proc ::rbmeas::mean {t y} {
     set length [expr {[lindex $t end] - [lindex $t 0]}]
     if {$length <= 0} {
@@ -361,9 +336,7 @@ proc ::rbmeas::mean {t y} {
     return [expr {[integral $t $y] / $length}]
 }
 
-# fourier T Y F K -> {re im} of the complex amplitude at K*F over the window [t_0, t_end]:
-#   Y_K = 2/Tw * integral( y(t) * exp(-j*K*w*(t - t_0)) dt ),  w = 2*pi*F,  Tw = t_end - t_0
-# by trapezoids; a sine of amplitude A at K*F over whole periods gives |Y_K| = A.
+# Y_k = 2/Tw * integral(y(t) exp(-j k w (t - t0)) dt)
 proc ::rbmeas::fourier {t y f k} {
     set t0 [lindex $t 0]
     set tw [expr {[lindex $t end] - $t0}]
@@ -389,18 +362,15 @@ proc ::rbmeas::fourier {t y f k} {
     return [list [expr {2.0 * $re / $tw}] [expr {2.0 * $im / $tw}]]
 }
 
-# harmonic T Y F K = |Y_K|
+# |Y_k|
 proc ::rbmeas::harmonic {t y f k} {
     lassign [fourier $t $y $f $k] re im
     return [expr {hypot($re, $im)}]
 }
 
-# ------------------------------------------------------------------------------------------------
-# Crossings and edges
-# ------------------------------------------------------------------------------------------------
+# CROSSINGS AND EDGES
 
-# crossings T Y LEVEL EDGE -> instants where Y passes LEVEL, linear between samples.
-#   rise: y(k) < LEVEL <= y(k+1);   fall: y(k) > LEVEL >= y(k+1)
+# rise y(k) < level <= y(k+1), fall mirrored
 proc ::rbmeas::crossings {t y level edge} {
     if {$edge ni {rise fall}} {
         Fail ARG "edge must be rise or fall, not \"$edge\""
@@ -419,7 +389,7 @@ proc ::rbmeas::crossings {t y level edge} {
     return $out
 }
 
-# timeabove T Y LEVEL -> total time with y > LEVEL, each segment split at its crossing.
+# time above level
 proc ::rbmeas::timeabove {t y level} {
     set sum 0.0
     set tp [lindex $t 0]
@@ -429,7 +399,7 @@ proc ::rbmeas::timeabove {t y level} {
         if {$yp > $level && $yk > $level} {
             set sum [expr {$sum + $dt}]
         } elseif {$yp > $level || $yk > $level} {
-            # One end above: the share of the segment above LEVEL.
+            # segment split at its crossing
             set above [expr {max($yp, $yk) - $level}]
             set sum [expr {$sum + $dt * $above / abs($yk - $yp)}]
         }
@@ -439,8 +409,8 @@ proc ::rbmeas::timeabove {t y level} {
     return $sum
 }
 
-# risetimes T Y LO HI -> for each rising edge, t(rise through HI) - t(last rise through LO before
-# it). An edge already past LO when the waveform starts is not counted.
+# Each edge is timed from the last rise through lo before hi, and an edge already past lo at the
+# start is not counted.
 proc ::rbmeas::risetimes {t y lo hi} {
     set up [concat [lmap x [crossings $t $y $lo rise] {list $x lo}] \
         [lmap x [crossings $t $y $hi rise] {list $x hi}]]
@@ -458,11 +428,9 @@ proc ::rbmeas::risetimes {t y lo hi} {
     return $out
 }
 
-# ------------------------------------------------------------------------------------------------
-# Extremes and the worst-of pick
-# ------------------------------------------------------------------------------------------------
+# EXTREMES AND WORST OF
 
-# extremes Y -> {min max}
+# min and max
 proc ::rbmeas::extremes {y} {
     set lo [lindex $y 0]
     set hi $lo
@@ -476,8 +444,7 @@ proc ::rbmeas::extremes {y} {
     return [list $lo $hi]
 }
 
-# worst VECTORS -> {value name}: the largest value over all the given vectors (a dict name -> list)
-# and the vector that holds it.
+# largest value and its vector
 proc ::rbmeas::worst {vectors} {
     if {[dict size $vectors] == 0} {
         Fail ARG "worst of no vector"

@@ -1,11 +1,4 @@
-# Runs every tests/*.test, each in its own tclsh with tcltest, and exits 1 unless every file ran to
-# its summary line and no test failed. Options are passed on to each file (for example
-# `tclsh tests/all.tcl -verbose bpe -match meas-1.*`).
-#
-# tcltest's runAllTests would not set the exit status, and a test file that stops before its
-# cleanupTests reports nothing at all; so each file's summary line is read here and a file without
-# one counts as failed.
-
+# test files
 set here [file dirname [file normalize [info script]]]
 set tclsh [info nameofexecutable]
 set files [lsort [glob -nocomplain -directory $here *.test]]
@@ -14,10 +7,14 @@ if {[llength $files] == 0} {
     exit 1
 }
 
+# Each file runs in its own tclsh and its summary line is read here, because runAllTests sets no
+# exit status and a file that stops before cleanupTests reports nothing. A file without a summary
+# line counts as failed.
 array set sum {Total 0 Passed 0 Skipped 0 Failed 0}
 set bad {}
 foreach file $files {
     set name [file tail $file]
+    # options passed on to tcltest
     set status [catch {exec $tclsh $file {*}$argv 2>@1} output options]
     puts $output
     if {![regexp -line \
@@ -35,9 +32,10 @@ foreach file $files {
     }
 }
 
+# totals
 puts [format "all.tcl: %d files, Total %d Passed %d Skipped %d Failed %d" [llength $files] \
     $sum(Total) $sum(Passed) $sum(Skipped) $sum(Failed)]
-# the plain closing line: files that stopped early count as failed
+# plain closing line
 set stopped [expr {[llength $bad] && $sum(Failed) == 0 ? [llength $bad] : 0}]
 puts [format "unit: %d passed, %d failed, %d skipped" $sum(Passed) [expr {$sum(Failed) + $stopped}] $sum(Skipped)]
 if {[llength $bad] || $sum(Total) == 0} {
