@@ -1,11 +1,14 @@
 # Rose Band: make targets. `make sim` is the main job; `make test` is what CI runs.
 #
 #   make sim     bench pa at tt in both bands (whole circuit on transistors), results table
-#   make test    make unit, then signoff run of signoff/rose_band.toml, then signoff/pending
+#   make test    make unit and make layout, then signoff run of signoff/rb_core.toml and signoff/rose_band.toml,
+#                then signoff/pending
 #   make unit    the measurement's tcltest tests
-#   make sweep   the A/B sweep of both bands (runs/ab_sweep_*.csv), the banks it sizes
-#                (spice/rb_banks.spice), then their trim with the real banks (runs/trim_*.csv)
-#   make iv      DC Id-Vd and drain capacitance of rb_core at tt, ss_hot and ss_cold -> runs/iv.txt
+#   make sweep   the A/B sweep of both bands (runs/ab_sweep_*.csv) and its pick (spice/rb_banks.spice)
+#   make iv      DC Id-Vd, drain capacitance and mA per pF of rb_core at every corner -> runs/iv.txt
+#   make crossings  each block's shortest bench at the crossings of the ranges -> runs/crossings.txt
+#   make robust  whole circuit through a stuck carrier, a band change and a power-down -> runs/robust.txt
+#   make layout  rb_core's GDS from layout/rb_core.tcl (build/layout/rb_core.gds); make layout-png its picture
 #
 # Needs: signoff (the project's sign-off command), ngspice, tclsh, the sky130A kit under $PDK_ROOT.
 
@@ -14,12 +17,12 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CONFIG := signoff/rose_band.toml
 
-.PHONY: sim test unit sweep iv clean
+.PHONY: sim test unit sweep iv crossings robust clean
 
 # signoff sim exits 1 when a row is missed: that is a result (the table, signoff/pending); a run that
 # gave no value, or any other exit, fails the target.
-sim:
-	@rc=0; $(SIGNOFF) sim $(CONFIG) pa --corner tt --at band=0,1 || rc=$$?; \
+sim: layout
+	@rc=0; $(SIGNOFF) sim $(CONFIG) pa --corner tt --at band=0,1 --samples 0 || rc=$$?; \
 	  table=build/signoff/rose_band.sim.pa/spec/table.md; \
 	  [ -f $$table ] || { echo "make sim: no results table ($$table)" >&2; exit 1; }; \
 	  echo; cat $$table; \
@@ -29,21 +32,40 @@ sim:
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit
+test: unit layout
+	$(SIGNOFF) run signoff/rb_core.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 sweep:
-	set -o pipefail; $(TCLSH) sweep/ab_sweep.tcl -bands "0 1" -h 5 | tee runs/ab_sweep.log
-	set -o pipefail; $(TCLSH) sweep/ab_sweep.tcl -trim 1 | tee runs/trim.log
+	$(TCLSH) sweep/ab_sweep.tcl
 
 iv:
-	@set -o pipefail; for c in tt ss_hot ss_cold; do \
+	@set -o pipefail; for c in tt ss_hot ss_cold ff_hot ff_cold_lowdrv; do \
 	  out=$$($(SIGNOFF) sim benches/blocks.toml iv --corner $$c) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -n 1; \
 	done | tee runs/iv.txt
+
+# Recorded runs, never in CI: a block that misses is a result in the record; a run with no figures, or
+# (robust) a stress limit passed, fails the target.
+crossings:
+	$(TCLSH) benches/crossings.tcl
+
+robust:
+	$(TCLSH) benches/robust.tcl
+
+.PHONY: layout layout-png
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/rb_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/rb_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# the layout's picture, committed
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/rb_core.gds doc/rb_core_layout.png 900
 
 clean:
 	rm -rf build tests/cases/*.raw

@@ -30,6 +30,7 @@ echo "id_0v2_ma = $&id02"
 echo "id_0v5_ma = $&id05"
 echo "id_1v0_ma = $&id10"
 echo "id_1v5_ma = $&id15"
+set id15v = $&id15
 echo "id_3v0_ma = $&id30"
 echo "ron_ohm = $&ron"
 * switch off: drain capacitance from a small-signal run at 100 MHz
@@ -42,6 +43,9 @@ alter vd dc=1.5
 ac lin 1 1e8 1e8
 let c1v5 = imag(-i(vd))/(2*pi*1e8)*1e12
 echo "coss_1v5_pf = $&c1v5"
+* saturation current over the drain capacitance at 1.5 V, against 106-183 mA/pF for class E at 2.4 GHz
+let ma_per_pf = $id15v/c1v5
+echo "isat_per_coss_ma_pf = $&ma_per_pf"
 alter vd dc=4.5
 ac lin 1 1e8 1e8
 let c4v5 = imag(-i(vd))/(2*pi*1e8)*1e12

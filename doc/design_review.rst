@@ -1,7 +1,7 @@
 Rose Band: design review findings
 =================================
 
-The plan was reviewed before any design work: each finding below is a failing case worked through the
+The plan was reviewed before any design work: each finding of the first two tables is a failing case worked through the
 plan by hand (no simulation), with its severity, the fix or the reason for none, and the test or run that
 covers it now. A second review of the plan added cases S1-S4. "Exists" says whether that test or run is
 in the project today; what is not built yet stands in ``signoff/pending``.
@@ -212,3 +212,102 @@ Second review
        release, the bank change and both waits (rule for rb_ctrl).
      - logic bench (rb_ctrl): not built yet
      - no (pending)
+
+Review of the first whole circuit
+---------------------------------
+
+The first landing was read from bench pa's power flow, waveforms and impedances, then three studies of
+whole-circuit transients gave B1-B8 and the revised operating point, and a further read gave B9-B12.
+"Exists" says what is in the project now; what is not built stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Exists
+   * - B1
+     - The x pad and rb_lbank's inner nodes and wells sat on the 9-V node between L0 and C0 and divided
+       the match's 10 ohm down to 5.7 ohm, so L0 lost 37% of its input.
+     - serious
+     - C0 and rb_lbank (MIMs toward the drain, switches toward x) now sit ahead of L0; match to 7 ohm;
+       L0 3.36 nH for a loaded Q of 5 with Lm's loss counted.
+     - rows eff_overall, pout_typ of bench pa; figure ql_loaded
+     - yes
+   * - B2
+     - The cascode gives 80 mA/pF (tt) and 46 mA/pF (ss_hot) against 106-183 mA/pF for zero-voltage
+       class E; the turn-on share stays at 40-85%.
+     - serious
+     - M2 9600 um; the efficiency-first pick; von_ratio and von_mismatch listed.
+     - ``make iv``; runs/ab_sweep_2g4.csv (every point's von and |v_s*i_cs|); the analysis and three
+       attempts per row are not made yet
+     - partly (pending)
+   * - B3
+     - The driver took 35 mW at tt and about 30 mW at ss_hot.
+     - serious
+     - Inv2 and the last stage at 0.6x, the last pfet trimmed for duty: 24.7 mW at tt, 19 mW at
+       ss_hot, duty 48.2-52.3% at four corners (benches/driver.sp).
+     - figures pdrv_mw, gsw_duty_pct of bench pa; benches/driver.sp
+     - yes
+   * - B4
+     - The first pick put power first without a record of the trade.
+     - serious
+     - The pick rule is written at the head of each sweep record and in sweep/ab_sweep.tcl.
+     - ``make sweep`` (runs/ab_sweep_2g4.csv, runs/ab_sweep_1g95.csv)
+     - yes (band 1 found no pick)
+   * - B5
+     - Runs stop with "timestep too small" at ff_cold_lowdrv and ss_cold band 1.
+     - serious
+     - Not mended. The stops follow the load bank's well junctions (removing them lets the run finish;
+       a 20-ohm well resistance in series let ss_cold band 1 finish but moved tt by 0.36 dB, so it is
+       no mend); doc/failures.md.
+     - every corner of bench pa and bench core
+     - no (pending)
+   * - B6
+     - x swings about 6 V with the bank between the drain and x; its well junctions can forward-bias;
+       x had two bias definitions.
+     - serious
+     - x has one bias, the bank's own 50k from glb; pa prints each p-well over its terminals and its
+       deep n-well (pw_dnw_max_v).
+     - figures pw_dnw_max_v, lbank_vgs_max_v, rows vmim, vdg_thick
+     - yes (pw_dnw_max_v reaches 0.6 V: pending)
+   * - B7
+     - Test meas-9.1 bounded a run in seconds.
+     - minor
+     - The bound is gone; the case prints its time.
+     - tests/meas.test
+     - yes
+   * - B8
+     - Blocks opened with port summaries and long defensive comments.
+     - minor
+     - spice/, benches/pa.sp, meas/ and tests/ rewritten in the house style.
+     - read at review
+     - partly (benches/driver.sp, lbank.sp, iv.sp and sweep/ not yet)
+   * - B9
+     - With rb_ctrl in bench pa the idle time would run at the RF step.
+     - serious
+     - For step 3, with the controller.
+     - pa run time, CI time
+     - no (pending)
+   * - B10
+     - A pd pulse shorter than a clock is never seen by the synchroniser.
+     - serious
+     - For step 3, with the controller.
+     - logic bench
+     - no (pending)
+   * - B11
+     - The high-pass match presents 5.45 - j7.0 ohm at 1.95 GHz, so band 1 loses more in the network.
+     - serious
+     - The low-pass section, a band-switched match and a lower-loss bank are not tried yet.
+     - rows eff_overall, pout_min in band 1
+     - no (pending)
+   * - B12
+     - Under a layout fault only labelled nets can be probed.
+     - serious
+     - mid, db and dbm are labelled on metal in rb_core's top cell; the layout fault is caught by lvs.
+     - the [[fault]] of signoff/rb_core.toml
+     - yes

@@ -1,18 +1,10 @@
-* rb_bias: the cascode gate bias, a res_high_po divider of the driver supply, decoupled by MIM.
-*
-* Ports: vdrv (1.62-1.98 V), vcas (to M2's gate in rb_core), vss.
-*
-* vcas = 31/32 VDRV = 0.969 VDRV (plan: 0.95-0.98): high enough that M2 carries the class-E peak at the
-* lowest VDRV, low enough that M1's Vds (vcas - Vth(M2) plus coupling) stays under 1.98 V at ff_hot.
-* Ratio from 32 equal units, so it holds over process, temperature and the res corners; one unit on top.
-* Unit: res_high_po 1.41 x 7 um, about 1.9 kohm (325 ohm/sq body plus head): 32 units = 61 kohm, 30 uA
-* at 1.8 V (plan: 20-50 uA). A passive divider: no feedback, no start-up state.
-* Decap: 5 MIMs of 100 x 100 um, 100 pF in all (plan: 80 pF or more; M2's turn-off injects about 4 pC a
-* cycle, 40 mV of ripple at 100 pF). It also sets the settling after power-up: 100 pF x 1.9 kohm = 0.2 us.
+* rb_bias: cascode gate bias, 63/64 of VDRV from 64 equal res_high_po units
 .subckt rb_bias vdrv vcas vss
-* top unit of the divider
+
+* DIVIDER
+* 63/64 VDRV keeps M2 in its linear region at the class-E peak with VDRV at 1.62 V
+* units of 1.41 x 7 um, 1.9k each: 122k in all, 15 uA at 1.8 V; ratio of equal units holds over corners
 xrt vdrv vcas vss sky130_fd_pr__res_high_po_1p41 l=7
-* 31 bottom units in series, vcas to vss (repeated instances, matched to the top unit)
 xrb1 vcas nb1 vss sky130_fd_pr__res_high_po_1p41 l=7
 xrb2 nb1 nb2 vss sky130_fd_pr__res_high_po_1p41 l=7
 xrb3 nb2 nb3 vss sky130_fd_pr__res_high_po_1p41 l=7
@@ -43,13 +35,45 @@ xrb27 nb26 nb27 vss sky130_fd_pr__res_high_po_1p41 l=7
 xrb28 nb27 nb28 vss sky130_fd_pr__res_high_po_1p41 l=7
 xrb29 nb28 nb29 vss sky130_fd_pr__res_high_po_1p41 l=7
 xrb30 nb29 nb30 vss sky130_fd_pr__res_high_po_1p41 l=7
-xrb31 nb30 vss vss sky130_fd_pr__res_high_po_1p41 l=7
-* decoupling of vcas: 5 x 20 pF MIM (2 fF/um^2)
+xrb31 nb30 nb31 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb32 nb31 nb32 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb33 nb32 nb33 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb34 nb33 nb34 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb35 nb34 nb35 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb36 nb35 nb36 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb37 nb36 nb37 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb38 nb37 nb38 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb39 nb38 nb39 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb40 nb39 nb40 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb41 nb40 nb41 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb42 nb41 nb42 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb43 nb42 nb43 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb44 nb43 nb44 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb45 nb44 nb45 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb46 nb45 nb46 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb47 nb46 nb47 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb48 nb47 nb48 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb49 nb48 nb49 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb50 nb49 nb50 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb51 nb50 nb51 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb52 nb51 nb52 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb53 nb52 nb53 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb54 nb53 nb54 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb55 nb54 nb55 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb56 nb55 nb56 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb57 nb56 nb57 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb58 nb57 nb58 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb59 nb58 nb59 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb60 nb59 nb60 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb61 nb60 nb61 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb62 nb61 nb62 vss sky130_fd_pr__res_high_po_1p41 l=7
+xrb63 nb62 vss vss sky130_fd_pr__res_high_po_1p41 l=7
+
+* DECAP
+* 5 x 20 pF MIM: 40 mV of ripple from M2's 4 pC a cycle, settles in 0.2 us after power-up
 xcd1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcd2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcd3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcd4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcd5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* estimated wire load: the vcas strap along M2's 160 gate fingers (about 200 um of metal 2)
-cvcas_wire vcas vss 30f
 .ends rb_bias

@@ -1,0 +1,353 @@
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rb_core.tcl
+
+# ARRAYS AND BANK
+set m1_cols 24                  ;# 24 units of 50 um in one row, as wide as M2 above it
+set m1_rows 1
+set m2_cols 16                  ;# 96 units of 100 um
+set m2_rows 6
+set db_cols 4                   ;# drain-bank switch, 12 units of 100 um
+set db_rows 3
+set mim_side 25
+set r_balance 150
+set r_hold 100
+
+set out build/layout/rb_core.gds
+
+# UNIT GEOMETRY
+# Fixed by the generators for these sizes: strip centres, gate pad bars and the tap ring's metal.
+# M2 strips are drawn 0.66 um between gates and 0.475 um at the ends, so that the three drain
+# strips of a unit give exactly the schematic's ad and pd (Cs is M2's drain junction).
+set m1_gen {w 10 l 0.15 nf 5 viagb 90 viagt 90 viagl 90 viagr 90}
+set m2_gen {w 20 l 0.5 nf 5 gate_to_diffcont 0.33 diff_extension 0.475 viagb 90 viagt 90 viagl 90 viagr 90}
+dict set unit m1 [dict create hw 5.0 strips {-1.2 -0.72 -0.24 0.24 0.72 1.2} \
+    pad_top 0.625 pad_bot 1.105 gate_m2 1.0 ring 5.785 ring_x 1.45 tap_x 1.855 tap_y 5.87 \
+    band_x 1.55 strap_in 0.2 strap_out 1.85]
+dict set unit m2 [dict create hw 10.0 strips {-2.9 -1.74 -0.58 0.58 1.74 2.9} \
+    pad_top 2.55 pad_bot 2.55 gate_m2 0.2 ring 10.965 ring_x 3.05 tap_x 3.715 tap_y 11.11 \
+    band_x 3.4 strap_in 0.3 strap_out 3.6]
+set unit_space 0.5              ;# between tap rings of neighbouring units
+
+proc geo {kind key} {dict get $::unit $kind $key}
+proc pitch_x {kind} {expr {2*[geo $kind tap_x] + $::unit_space}}
+proc pitch_y {kind} {expr {2*[geo $kind tap_y] + $::unit_space}}
+
+proc fill_box {layer x1 y1 x2 y2} {
+    set c {}
+    foreach v [list $x1 $y1 $x2 $y2] {lappend c [format %.3fum [expr {round($v*200.0)/200.0}]]}
+    box values {*}$c
+    paint $layer
+}
+
+proc put_cell {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
+
+proc pin_label {name layer x y {port 0}} {
+    fill_box $layer [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
+    label $name c $layer
+    if {$port} {port make}
+}
+
+# UNIT CELLS
+# Drain strips are the even ones from the left (the generator puts the first drain on the left).
+proc unit_cell {name kind draw params} {
+    load $name
+    sky130::${draw}_draw [dict merge [sky130::${draw}_defaults] $params]
+    set hw [geo $kind hw]
+    set gm [geo $kind gate_m2]
+    set bx [geo $kind band_x]
+    set band_top [expr {$hw - $gm - 0.3}]
+
+    # gate bars on the poly pads, up to metal 2
+    foreach side {1 -1} pad [list [geo $kind pad_top] [geo $kind pad_bot]] {
+        set y0 [expr {$side*($hw + 0.16)}]
+        set y1 [expr {$side*($hw + 0.46)}]
+        fill_box metal1 -$pad [expr {min($y0,$y1)}] $pad [expr {max($y0,$y1)}]
+        set v0 [expr {$side*($hw + 0.18)}]
+        set v1 [expr {$side*($hw + 0.44)}]
+        fill_box via1 [expr {0.05-$pad}] [expr {min($v0,$v1)}] [expr {$pad-0.05}] [expr {max($v0,$v1)}]
+        set g0 [expr {$side*($hw - $gm)}]
+        fill_box metal2 -$bx [expr {min($g0,$y1)}] $bx [expr {max($g0,$y1)}]
+    }
+
+    # drain band above the middle, source band below
+    set i 0
+    foreach x [geo $kind strips] {
+        if {$i % 2 == 0} {
+            fill_box metal1 [expr {$x-0.13}] 0.34 [expr {$x+0.13}] [expr {$band_top-0.04}]
+            fill_box via1 [expr {$x-0.13}] 0.4 [expr {$x+0.13}] [expr {$band_top-0.1}]
+        } else {
+            fill_box metal1 [expr {$x-0.13}] [expr {0.04-$band_top}] [expr {$x+0.13}] -0.34
+            fill_box via1 [expr {$x-0.13}] [expr {0.1-$band_top}] [expr {$x+0.13}] -0.4
+        }
+        incr i
+    }
+    fill_box metal2 -$bx 0.3 $bx $band_top
+    fill_box metal2 -$bx -$band_top $bx -0.3
+
+    # tap ring to metal 2, top and bottom
+    set rx [geo $kind ring_x]
+    set ry [geo $kind ring]
+    foreach y [list $ry [expr {-$ry}]] {
+        fill_box metal1 [expr {-$rx-0.06}] [expr {$y-0.16}] [expr {$rx+0.06}] [expr {$y+0.16}]
+        fill_box via1 -$rx [expr {$y-0.13}] $rx [expr {$y+0.13}]
+    }
+}
+
+unit_cell rb_core_m1u m1 sky130_fd_pr__nfet_01v8 $m1_gen
+unit_cell rb_core_m2u m2 sky130_fd_pr__nfet_g5v0d10v5 $m2_gen
+
+load rb_core_mim
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $mim_side l $mim_side]]
+
+foreach {name len} [list rb_core_rbal $r_balance rb_core_rhold $r_hold] {
+    load $name
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
+        [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $len viagb 90]]
+}
+
+# ARRAY OF UNITS
+# Places the units with their centres from (x0, y0) and paints the row bars: gate bars from
+# gate_left, tap-ring bars from ring_left to ring_right. Returns the column and row centres.
+proc unit_array {kind cell cols rows x0 y0 gate_left ring_left ring_right} {
+    set px [pitch_x $kind]
+    set py [pitch_y $kind]
+    set hw [geo $kind hw]
+    set gm [geo $kind gate_m2]
+    set ry [geo $kind ring]
+    set xs {}
+    set ys {}
+    for {set c 0} {$c < $cols} {incr c} {lappend xs [expr {$x0 + $c*$px}]}
+    for {set r 0} {$r < $rows} {incr r} {lappend ys [expr {$y0 + $r*$py}]}
+    set right [expr {[lindex $xs end] + $px/2}]
+    foreach y $ys {
+        foreach x $xs {put_cell $cell $x $y}
+        fill_box metal2 $gate_left [expr {$y+$hw-$gm}] $right [expr {$y+$hw+0.46}]
+        fill_box metal2 $gate_left [expr {$y-$hw-0.46}] $right [expr {$y-$hw+$gm}]
+        fill_box metal2 $ring_left [expr {$y+$ry-0.13}] $ring_right [expr {$y+$py-$ry+0.13}]
+        fill_box metal2 $ring_left [expr {$y-$py+$ry-0.13}] $ring_right [expr {$y-$ry+0.13}]
+    }
+    return [list $xs $ys]
+}
+
+# Vertical straps on metal 3, one pair per column: side -1 (drain band) or 1 (source band).
+proc m3_strap {kind x side y0 y1} {
+    set a [expr {$x + $side*[geo $kind strap_in]}]
+    set b [expr {$x + $side*[geo $kind strap_out]}]
+    fill_box metal3 [expr {min($a,$b)}] $y0 [expr {max($a,$b)}] $y1
+    return [list [expr {min($a,$b)}] [expr {max($a,$b)}]]
+}
+
+proc band_via {kind x side yc band {layer via2}} {
+    set hw [geo $kind hw]
+    set top [expr {$hw - [geo $kind gate_m2] - 0.3}]
+    set a [expr {$x + $side*([geo $kind strap_in] + 0.1)}]
+    set b [expr {$x + $side*(min([geo $kind strap_out], [geo $kind band_x]) - 0.1)}]
+    if {$band eq "drain"} {
+        fill_box $layer [expr {min($a,$b)}] [expr {$yc+0.4}] [expr {max($a,$b)}] [expr {$yc+$top-0.1}]
+    } else {
+        fill_box $layer [expr {min($a,$b)}] [expr {$yc-$top+0.1}] [expr {max($a,$b)}] [expr {$yc-0.4}]
+    }
+}
+
+proc ring_via {kind x side yc} {
+    set half [expr {[pitch_y $kind]/2}]
+    set a [expr {$x + $side*([geo $kind strap_in] + 0.1)}]
+    set b [expr {$x + $side*([geo $kind strap_out] - 0.1)}]
+    foreach y [list [expr {$yc+$half}] [expr {$yc-$half}]] {
+        fill_box via2 [expr {min($a,$b)}] [expr {$y-0.3}] [expr {max($a,$b)}] [expr {$y+0.3}]
+    }
+}
+
+# TOP CELL
+load rb_core
+box values 0 0 0 0
+
+set w2 [expr {$m2_cols*[pitch_x m2]}]
+set w1 [expr {$m1_cols*[pitch_x m1]}]
+set vss_top 6.0
+set m1_y0 [expr {$vss_top + 1.0 + [pitch_y m1]/2}]
+set m1_top [expr {$m1_y0 + ($m1_rows - 0.5)*[pitch_y m1]}]
+set mid_bot [expr {$m1_top + 0.8}]
+set mid_top [expr {$mid_bot + 6.0}]
+set m2_bot [expr {$mid_top + 1.0}]
+set m2_y0 [expr {$m2_bot + [pitch_y m2]/2}]
+set m2_top [expr {$m2_bot + $m2_rows*[pitch_y m2]}]
+set gate_x0 -4.0
+set gate_x1 -1.0
+
+# M2, CASCODE
+set vss_m2_x0 [expr {$w2 + 0.6}]
+set vss_m2_x1 [expr {$w2 + 3.9}]
+lassign [unit_array m2 rb_core_m2u $m2_cols $m2_rows [expr {[pitch_x m2]/2}] $m2_y0 \
+    $gate_x0 0 $vss_m2_x1] m2_xs m2_ys
+set d_lo [expr {[lindex $m2_ys 0] + 0.3}]
+set d_hi [expr {[lindex $m2_ys end] + [geo m2 hw] - [geo m2 gate_m2] - 0.3}]
+set s_hi [expr {[lindex $m2_ys end] - 0.3}]
+foreach x $m2_xs {
+    m3_strap m2 $x -1 $d_lo $d_hi
+    m3_strap m2 $x 1 $mid_bot $s_hi
+    foreach y $m2_ys {
+        band_via m2 $x -1 $y drain
+        band_via m2 $x -1 $y drain via3
+        band_via m2 $x 1 $y source
+    }
+}
+# Drain on metal 4 over the drain straps only: a whole plate over the mid straps put 2.9 pF between
+# drain and mid.
+foreach x $m2_xs {
+    fill_box metal4 [expr {$x - [geo m2 strap_out]}] $d_lo [expr {$x - [geo m2 strap_in]}] [expr {$m2_top + 4.0}]
+}
+fill_box metal4 0 [expr {$m2_top + 0.5}] $w2 [expr {$m2_top + 4.0}]
+fill_box metal3 $vss_m2_x0 1.0 $vss_m2_x1 [expr {[lindex $m2_ys end] + [pitch_y m2]/2 + 0.4}]
+foreach y $m2_ys {
+    ring_via m2 [expr {$vss_m2_x0 - [geo m2 strap_in]}] 1 $y
+}
+fill_box metal3 $gate_x0 [expr {[lindex $m2_ys 0] - [geo m2 hw] - 0.46}] $gate_x1 \
+    [expr {[lindex $m2_ys end] + [geo m2 hw] + 0.46}]
+foreach y $m2_ys {
+    fill_box via2 [expr {$gate_x0+0.1}] [expr {$y+[geo m2 hw]-[geo m2 gate_m2]+0.08}] [expr {$gate_x1-0.1}] [expr {$y+[geo m2 hw]+0.38}]
+    fill_box via2 [expr {$gate_x0+0.1}] [expr {$y-[geo m2 hw]-0.38}] [expr {$gate_x1-0.1}] [expr {$y-[geo m2 hw]+[geo m2 gate_m2]-0.08}]
+}
+
+# M1, SWITCH
+set m1_x0 [expr {($w2 - $w1)/2 + [pitch_x m1]/2}]
+lassign [unit_array m1 rb_core_m1u $m1_cols $m1_rows $m1_x0 $m1_y0 $gate_x0 \
+    [expr {$m1_x0 - [pitch_x m1]/2}] [expr {$m1_x0 + ($m1_cols - 0.5)*[pitch_x m1]}]] m1_xs m1_ys
+set ring_hi [expr {[lindex $m1_ys end] + [pitch_y m1]/2 + 0.4}]
+foreach x $m1_xs {
+    m3_strap m1 $x -1 [expr {[lindex $m1_ys 0] + 0.3}] $mid_top
+    m3_strap m1 $x 1 1.0 $ring_hi
+    foreach y $m1_ys {
+        band_via m1 $x -1 $y drain
+        band_via m1 $x 1 $y source
+        ring_via m1 $x 1 $y
+    }
+}
+fill_box metal3 $gate_x0 [expr {[lindex $m1_ys 0] - [geo m1 hw] - 0.46}] $gate_x1 \
+    [expr {[lindex $m1_ys end] + [geo m1 hw] + 0.46}]
+foreach y $m1_ys {
+    fill_box via2 [expr {$gate_x0+0.1}] [expr {$y+[geo m1 hw]-[geo m1 gate_m2]+0.1}] [expr {$gate_x1-0.1}] [expr {$y+[geo m1 hw]+0.36}]
+    fill_box via2 [expr {$gate_x0+0.1}] [expr {$y-[geo m1 hw]-0.36}] [expr {$gate_x1-0.1}] [expr {$y-[geo m1 hw]+[geo m1 gate_m2]-0.1}]
+}
+
+# MID BUS
+fill_box metal3 0 $mid_bot $w2 $mid_top
+fill_box metal4 0 $mid_bot $w2 $mid_top
+foreach {a b} [list 0.2 [expr {$w2/2-1.2}] [expr {$w2/2+1.2}] [expr {$w2-0.2}]] {
+    fill_box via3 $a [expr {$mid_bot+0.2}] $b [expr {$mid_top-0.2}]
+}
+
+# DRAIN BANK
+# MIM geometry from the generator: bottom plate (metal 3) reaches side/2 + 0.93 and side/2 + 0.2,
+# the top plate's metal 4 ends at side/2 - 0.925, the bottom plate's metal 4 strip starts at side/2 + 0.43.
+set rx_hold [expr {$w2 + 6.5}]
+set rx_2 [expr {$w2 + 9.5}]
+set rx_1 [expr {$w2 + 12.5}]
+set dbm_x0 [expr {$w2 + 14.2}]
+set dbm_x1 [expr {$w2 + 15.0}]
+set plate [expr {$mim_side/2.0 + 0.93}]
+set cd1_x [expr {$w2 + 16.0 + $plate}]
+set cd2_x [expr {$cd1_x + 2*$plate + 3.2}]
+set cd_y [expr {$m2_top - $mim_side/2.0 - 0.2}]
+set cd_half [expr {$mim_side/2.0 - 0.195}]
+put_cell rb_core_mim $cd1_x $cd_y
+put_cell rb_core_mim $cd2_x $cd_y
+
+fill_box metal4 [expr {[lindex $m2_xs end] - [geo m2 strap_out]}] [expr {$cd_y-$cd_half}] [expr {$cd1_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
+fill_box metal4 [expr {$cd1_x + $mim_side/2.0 + 0.43}] [expr {$cd_y-$cd_half}] [expr {$cd2_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
+
+# balancing and hold resistors, tops level with the array
+set r_top $m2_top
+foreach {x len cell} [list $rx_hold $r_hold rb_core_rhold $rx_2 $r_balance rb_core_rbal $rx_1 $r_balance rb_core_rbal] {
+    set yc [expr {$r_top - $len/2.0 - 2.73}]
+    put_cell $cell $x $yc
+    dict set term $x top [expr {$yc + $len/2.0 + 1.0}]
+    dict set term $x bot [expr {$yc - $len/2.0 - 1.0}]
+    dict set term $x ring [expr {$yc - $len/2.0 - 2.645}]
+    set t [dict get $term $x top]
+    set b [dict get $term $x bot]
+    foreach y [list $t $b] {
+        if {$cell eq "rb_core_rhold" && $y == $b} continue
+        fill_box metal1 [expr {$x-0.13}] [expr {$y-0.36}] [expr {$x+0.13}] [expr {$y+0.36}]
+        fill_box via1 [expr {$x-0.13}] [expr {$y-0.3}] [expr {$x+0.13}] [expr {$y+0.3}]
+    }
+
+    # ring to the vss bus
+    set ring [dict get $term $x ring]
+    fill_box metal1 [expr {$x-0.5}] 2.0 [expr {$x+0.5}] [expr {$ring+0.115}]
+    fill_box metal2 [expr {$x-0.5}] 2.4 [expr {$x+0.5}] 5.6
+    fill_box via1 [expr {$x-0.4}] 2.5 [expr {$x+0.4}] 5.5
+    fill_box via2 [expr {$x-0.4}] 2.5 [expr {$x+0.4}] 5.5
+}
+
+# hold resistor: bottom to its ring, top to db
+set b [dict get $term $rx_hold bot]
+fill_box metal1 [expr {$rx_hold-0.125}] [dict get $term $rx_hold ring] [expr {$rx_hold+0.125}] $b
+set t [dict get $term $rx_2 top]
+fill_box metal2 [expr {$rx_hold-0.3}] [expr {$t-0.3}] [expr {$rx_2+1.1}] [expr {$t+0.3}]
+fill_box metal2 [expr {$rx_2+0.5}] [expr {$t-0.3}] [expr {$rx_2+1.1}] [expr {$m2_top+1.7}]
+fill_box metal2 [expr {$rx_2+0.5}] [expr {$m2_top+1.1}] [expr {$cd2_x+1.0}] [expr {$m2_top+1.7}]
+fill_box metal3 [expr {$cd2_x-1.0}] [expr {$m2_top-1.0}] [expr {$cd2_x+1.0}] [expr {$m2_top+1.7}]
+fill_box via2 [expr {$cd2_x-0.9}] [expr {$m2_top+1.2}] [expr {$cd2_x+0.9}] [expr {$m2_top+1.6}]
+pin_label db metal2 [expr {($rx_2 + $cd2_x)/2}] [expr {$m2_top+1.4}]
+
+# balancing resistors: bottoms to dbm, rd1's top to the drain
+set b [dict get $term $rx_2 bot]
+fill_box metal2 [expr {$rx_2-0.3}] [expr {$b-0.3}] $dbm_x1 [expr {$b+0.3}]
+fill_box metal2 $dbm_x0 [expr {$b-0.3}] $dbm_x1 [expr {$cd_y+0.4}]
+fill_box metal3 $dbm_x0 [expr {$cd_y-0.4}] [expr {$cd1_x - $plate + 1.0}] [expr {$cd_y+0.4}]
+fill_box via2 [expr {$dbm_x0+0.1}] [expr {$cd_y-0.3}] [expr {$dbm_x1-0.1}] [expr {$cd_y+0.3}]
+pin_label dbm metal2 [expr {($dbm_x0+$dbm_x1)/2}] [expr {$cd_y - 20.0}]
+set t [dict get $term $rx_1 top]
+fill_box via2 [expr {$rx_1-0.2}] [expr {$t-0.3}] [expr {$rx_1+0.2}] [expr {$t+0.3}]
+fill_box via3 [expr {$rx_1-0.2}] [expr {$t-0.3}] [expr {$rx_1+0.2}] [expr {$t+0.3}]
+fill_box metal3 [expr {$rx_1-0.35}] [expr {$t-0.45}] [expr {$rx_1+0.35}] [expr {$t+0.45}]
+fill_box metal2 [expr {$rx_1-0.3}] [expr {$t-0.4}] [expr {$rx_1+0.3}] [expr {$t+0.4}]
+
+# bank switch under cd2, drains up into cd2's bottom plate
+set db_w [expr {$db_cols*[pitch_x m2]}]
+set db_x0 [expr {$cd2_x - $db_w/2 + [pitch_x m2]/2}]
+set db_top [expr {$cd_y - $mim_side/2.0 - 0.2 - 4.0}]
+set db_y0 [expr {$db_top - ($db_rows - 0.5)*[pitch_y m2]}]
+set gd_x1 [expr {$db_x0 - [pitch_x m2]/2 - 0.6}]
+set gd_x0 [expr {$gd_x1 - 3.0}]
+lassign [unit_array m2 rb_core_m2u $db_cols $db_rows $db_x0 $db_y0 $gd_x0 \
+    [expr {$db_x0 - [pitch_x m2]/2}] [expr {$db_x0 + ($db_cols-0.5)*[pitch_x m2]}]] db_xs db_ys
+foreach x $db_xs {
+    m3_strap m2 $x -1 [expr {[lindex $db_ys 0] + 0.3}] [expr {$cd_y - $mim_side/2.0 + 1.0}]
+    m3_strap m2 $x 1 1.0 [expr {[lindex $db_ys end] + [pitch_y m2]/2 + 0.4}]
+    foreach y $db_ys {
+        band_via m2 $x -1 $y drain
+        band_via m2 $x 1 $y source
+        ring_via m2 $x 1 $y
+    }
+}
+fill_box metal3 $gd_x0 [expr {[lindex $db_ys 0] - [geo m2 hw] - 0.46}] $gd_x1 \
+    [expr {[lindex $db_ys end] + [geo m2 hw] + 0.46}]
+foreach y $db_ys {
+    fill_box via2 [expr {$gd_x0+0.1}] [expr {$y+[geo m2 hw]-[geo m2 gate_m2]+0.08}] [expr {$gd_x1-0.1}] [expr {$y+[geo m2 hw]+0.38}]
+    fill_box via2 [expr {$gd_x0+0.1}] [expr {$y-[geo m2 hw]-0.38}] [expr {$gd_x1-0.1}] [expr {$y-[geo m2 hw]+[geo m2 gate_m2]-0.08}]
+}
+
+# VSS BUS
+set right [expr {$db_x0 + ($db_cols - 0.5)*[pitch_x m2] + 2.0}]
+fill_box metal3 $gate_x0 0 $right $vss_top
+fill_box metal4 $gate_x0 0 $right $vss_top
+foreach {a b} [list [expr {$gate_x0+0.2}] [expr {$w2/2-1.2}] [expr {$w2/2+1.2}] [expr {$right-0.2}]] {
+    fill_box via3 $a 0.2 $b [expr {$vss_top-0.2}]
+}
+
+# PORTS AND PROBED NETS
+pin_label drain metal4 [expr {$w2/2}] [expr {$m2_top + 2.25}] 1
+pin_label gsw metal3 [expr {($gate_x0+$gate_x1)/2}] [lindex $m1_ys 0] 1
+pin_label vcas metal3 [expr {($gate_x0+$gate_x1)/2}] [expr {($m2_bot+$m2_top)/2}] 1
+pin_label gd metal3 [expr {($gd_x0+$gd_x1)/2}] [expr {([lindex $db_ys 0]+[lindex $db_ys end])/2}] 1
+pin_label vss metal3 [expr {$w2/2}] [expr {$vss_top/2}] 1
+pin_label mid metal3 [expr {$w2/2}] [expr {($mid_bot+$mid_top)/2}]
+
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt

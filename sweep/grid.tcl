@@ -1,0 +1,31 @@
+# Bench pa over a grid of parameters at one corner and band, with the extracted core of
+# build/extracted/rb_core.spice (signoff extract signoff/rb_core.toml rb_core).
+# tclsh sweep/grid.tcl CORNER BAND JOBS NAME {PARAM {VALUES}} ...
+source [file join [file dirname [info script]] session.tcl]
+if {[llength $argv] < 5} {
+    puts stderr "usage: tclsh sweep/grid.tcl CORNER BAND JOBS NAME {PARAM {VALUES}} ..."
+    exit 2
+}
+lassign $argv corner band jobs name
+set core [file join $session::root build extracted rb_core.spice]
+if {![file exists $core]} { puts stderr "grid: no $core; run signoff extract signoff/rb_core.toml rb_core"; exit 1 }
+set session::override [dict create rb_core $core]
+
+set points {{}}
+foreach {param values} [join [lrange $argv 4 end]] {
+    set next {}
+    foreach base $points { foreach v $values { lappend next [concat $base [list $param $v]] } }
+    set points $next
+}
+set list {}
+set i 0
+foreach p $points { lappend list [list p[incr i] $p] }
+set res [session::run [file join $session::root build grid $name] $corner $band $list $jobs]
+foreach p $list {
+    lassign $p tag params
+    lassign [dict get $res $tag] status figs
+    if {$status ne "ok"} { puts "$params: $status [string range $figs 0 120]"; continue }
+    puts [format "%-36s %6.2f dBm %5.1f%% von %5.1f drv %4.1f pdc %5.1f vdg %4.2f" $params \
+        [dict get $figs pout_dbm] [dict get $figs eff_pct] [dict get $figs von_pct] \
+        [dict get $figs pdrv_mw] [dict get $figs pdc_mw] [dict get $figs vdg_thick_v]]
+}

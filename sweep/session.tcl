@@ -1,0 +1,173 @@
+# Bench pa over a list of points in parallel ngspice sessions, read by meas/pa_post.tcl.
+# Each session loads the kit once and changes parameters with alterparam, so a point costs one
+# transient and no model load.
+
+namespace eval session {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable blocks {rb_driver rb_core rb_bias rb_lbank rb_bankdrv}
+    variable carrier {0 2.4e9 1 1.95e9}
+    # block -> file, for a trial of a changed block
+    variable override {}
+}
+
+# CORNERS
+# The corners of the locked limits, as dicts (name process vdd temp res cap vpa).
+proc session::corners {} {
+    variable root
+    set f [open [file join $root signoff rose_band.limits.toml]]
+    set text [read $f]
+    close $f
+    set out [dict create]
+    foreach chunk [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set chunk [lindex [split [string map {"\[\[" \x02} $chunk] \x02] 0]
+        set c [dict create res nom cap nom]
+        foreach key {name process vdd temp res cap} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s#\]+)" $chunk -> v]} { dict set c $key $v }
+        }
+        if {![regexp {vpa\s*=\s*([0-9.]+)} $chunk -> vpa]} { error "session: corner without vpa" }
+        dict set c vpa $vpa
+        foreach key {name process vdd temp} {
+            if {![dict exists $c $key]} { error "session: a corner lacks $key" }
+        }
+        dict set out [dict get $c name] $c
+    }
+    return $out
+}
+
+# The kit's model files for a corner, as signoff loads them.
+proc session::header {c} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set p [dict get $c process]
+    set res [dict get $c res]
+    set cap [dict get $c cap]
+    set rc [expr {$res eq "nom" ? "typical" : $res}]
+    set cc [expr {$cap eq "nom" ? "typical" : $cap}]
+    set h "* bench pa session at [dict get $c name]\n"
+    append h ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+    append h ".param process_mc_factor=1\n.param mismatch_factor=1\n"
+    foreach f [list continuous/parameters_fet_$p.spice continuous/parameters_res_$res.spice \
+            continuous/parameters_cap_$cap.spice continuous/models_global.spice \
+            continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
+            continuous/models_resistors.spice continuous/models_capacitors.spice corners/$p.spice \
+            corners/$p/specialized_cells.spice rescap/res_${rc}__cap_$cc.spice \
+            rescap/res_${rc}__cap_${cc}__lin.spice] {
+        set path [file join $kit $f]
+        if {![file exists $path]} { error "session: no kit file $path" }
+        append h ".include $path\n"
+    }
+    append h ".temp [dict get $c temp]\n.param vdd=[dict get $c vdd]\n.param vpa=[dict get $c vpa]\n"
+    return $h
+}
+
+# DECK
+# benches/pa.sp split at .control: its circuit, and its vector lines between run and write.
+proc session::bench {} {
+    variable root
+    set f [open [file join $root benches pa.sp]]
+    set lines [split [read $f] \n]
+    close $f
+    set circuit {}
+    set vectors {}
+    set where circuit
+    foreach line [lrange $lines 1 end] {
+        if {[string match .control* $line]} { set where control; continue }
+        if {$where eq "circuit"} {
+            if {[string match .end $line]} continue
+            regsub {^\.include \.\./} $line ".include $root/" line
+            lappend circuit $line
+        } elseif {[regexp {^(let |\*)} $line]} {
+            lappend vectors $line
+        } elseif {[regexp {^write pa\.raw (.*)$} $line -> names]} {
+            set written $names
+        }
+    }
+    if {![info exists written]} { error "session: benches/pa.sp has no 'write pa.raw' line" }
+    return [list [join $circuit \n] [join $vectors \n] $written]
+}
+
+# One session deck: points is a list of {tag {param value ...}}.
+proc session::deck {c band points extra} {
+    variable root
+    variable blocks
+    variable override
+    lassign [bench] circuit vectors written
+    set d [header $c]
+    append d ".param band=$band\n"
+    foreach b $blocks {
+        set path [expr {[dict exists $override $b] ? [dict get $override $b] : [file join $root spice $b.spice]}]
+        append d ".include $path\n"
+    }
+    append d "$circuit\n$extra\n"
+    append d ".control\nset num_threads=1\n"
+    foreach p $points {
+        lassign $p tag params
+        foreach {name value} $params { append d "alterparam $name = $value\n" }
+        append d "reset\nrun\n$vectors\nwrite pt_$tag.raw $written\necho \"DONE $tag\"\ndestroy all\n"
+    }
+    append d ".endc\n.end\n"
+    return $d
+}
+
+# RUN
+# Runs the points in up to jobs sessions; returns a dict tag -> {status figures-dict-or-reason}.
+proc session::run {dir cname band points {jobs 4} {extra ""}} {
+    variable root
+    variable carrier
+    set c [dict get [corners] $cname]
+    file delete -force $dir
+    file mkdir $dir
+    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    set n [expr {min($jobs, [llength $points])}]
+    set chunks [lrepeat $n {}]
+    set k 0
+    foreach p $points {
+        lset chunks [expr {$k % $n}] [concat [lindex $chunks [expr {$k % $n}]] [list $p]]
+        incr k
+    }
+    set pids {}
+    for {set s 0} {$s < $n} {incr s} {
+        set sdir [file join $dir s$s]
+        file mkdir $sdir
+        set f [open [file join $sdir .spiceinit] w]; puts -nonewline $f $init; close $f
+        set f [open [file join $sdir session.sp] w]
+        puts -nonewline $f [deck $c $band [lindex $chunks $s] $extra]
+        close $f
+        lappend pids [exec sh -c "cd '$sdir' && exec ngspice -b session.sp > session.log 2>&1" &]
+    }
+    # poll until every session has ended (2 s a poll, at most 10800 polls)
+    for {set i 0} {$i < 10800} {incr i} {
+        set alive 0
+        foreach pid $pids {
+            if {![catch {open /proc/$pid/stat} f]} {
+                set st [lindex [split [read $f]] 2]
+                close $f
+                if {$st ne "Z"} { incr alive }
+            }
+        }
+        if {!$alive} break
+        after 2000
+    }
+    set out [dict create]
+    set freq [dict get $carrier $band]
+    for {set s 0} {$s < $n} {incr s} {
+        set sdir [file join $dir s$s]
+        foreach p [lindex $chunks $s] {
+            set tag [lindex $p 0]
+            set raw [file join $sdir pt_$tag.raw]
+            if {![file exists $raw]} {
+                dict set out $tag [list failed "no raw file (session log: $sdir/session.log)"]
+                continue
+            }
+            if {[catch {exec tclsh [file join $root meas pa_post.tcl] -raw $raw -freq $freq} res]} {
+                dict set out $tag [list failed [string map {\n " "} $res]]
+                continue
+            }
+            set figs [dict create]
+            foreach line [split $res \n] {
+                if {[regexp {^(\S+) = (\S+)$} $line -> k v]} { dict set figs $k $v }
+            }
+            dict set out $tag [list ok $figs]
+        }
+    }
+    return $out
+}

@@ -93,3 +93,63 @@ simulations (ngspice with the sky130A models at tt unless said) of the runs name
     reached 39.7/38.6 ps at tt for 39 mW but broke the duty (53.3-54.4% at ss_cold, 46.9-47.4% at
     ss_hot) or the input (30.55 fF at ff_hot). Not fixed: the edges stay at 42-57 ps; a fifth stage
     is the next try.
+
+## Recorded runs (make crossings, make robust)
+
+19. **Bench robust: a loop in a branch not taken voided the run.** ngspice reads the count of a
+    `repeat` even inside an `if` that is false, and an undefined count is an error, which voids the
+    run under signoff. Fix: the count is set to 1 before the branches.
+20. **Long figure lists are shortened in signoff's summary line** ("and 16 more"), so the run scripts
+    could not take the figures from it. Fix: benches/simpool.tcl takes only the verdict "gave figures"
+    from that line and reads every figure from the run's own log.
+21. **benches/lbank.sp no longer fits rb_lbank.** The bank was moved across C0, from the drain to x,
+    with its ports renamed (a, b) and its inner node a renamed t. The bench still drives x-o and reads
+    xl.a and o, so every crossing run of it stopped with ngspice errors (runs/crossings.txt). Fix: none
+    yet. The bench must be rewritten for the new placement, with the drain's swing on a.
+22. **Whole-circuit runs stop in their first nanoseconds** with "timestep too small" (bench robust and
+    bench pa): band 1 at tt and ss_cold at 3.6-4.1 ns, both bands at ff_cold_lowdrv at 3.0 and 5.0 ns
+    (runs/robust.txt). The node named changes from run to run (inside rb_driver or rb_bankdrv). A
+    run saving every node up to the stop shows the cause to look at: x, now the node between
+    C0 || rb_lbank and L0, swings +8.3/-4.3 V at ff_cold_lowdrv in band 0, and at tt in band 1 x, t
+    and m step from +4.2 V to -4.7 V within 0.2 ns while the bootstrapped load-bank gates reach 6 V.
+    Fix: none here (spice/ is being re-sized).
+23. **The stuck carrier at the ss corners: the guard is slower than 5 ns.** With the carrier stuck
+    high for 5 ns, gsw was still at 1.47-1.56 V when en fell at ss_hot and ss_cold (the guard's
+    turn-off takes 5.6 ns at ss_hot, band 0), and pd then took 0.56 ns to bring gsw under 0.4 V, so a
+    window that opened 0.5 ns after en fell read 1.15-1.29 V. Fix in the bench: the window opens at
+    gsw's first instant under 0.4 V from 0.5 ns after en falls, and the off time is printed
+    (gsw_pd_off_ns, gsw_stuck_off_ns). The guard's speed at ss is the driver's to judge.
+
+## Layout (rb_core)
+
+24. **M1's strips came out wider than its schematic.** At L 0.15 Magic's nfet_01v8 generator stretches
+    the finger pitch (min_effl), which gives strips of 0.33 um between gates and 0.31 um at the ends
+    against the 0.29 um that the schematic's ad and pd assumed. Overriding min_effl gave poly spacing
+    errors. Fix: M1's ad, as, pd and ps in spice/rb_core.spice now follow the drawn strips. M2 keeps its
+    schematic values because its strips are drawn to them (gate_to_diffcont 0.33 um).
+25. **Via areas wider than the metal under them.** Vias of 0.26 um on the generator's 0.23-um metal-1
+    strips and tap-ring sides gave 8,496 via.5a errors in Magic's full rules, and via2 areas that ran
+    past the end of a metal-2 band gave via2.4a errors. Fix: metal 1 or metal 2 is painted 0.03 to
+    0.06 um beyond every via area, and each band via stops 0.1 um inside both its band and its strap.
+26. **Bench core stops in band 1** with "timestep too small" at 4.17 ns on the extracted core at tt,
+    first at a node of rb_bankdrv and then at rb_lbank's p-well pw1. The schematic core stops the same
+    way (3.1 ns), and so does a run with a 1-ps step limit, so the cause is the one in entry 22, not
+    the drawing. Fix: none yet. The bench now drives gd and gl from the band level through 30 ohm, so
+    that rb_bankdrv is out of the run.
+
+## Operating point, revision 2
+
+27. **The driver's duty moved to 54.8% after inv2 and the last stage were cut to 0.6x.** The earlier
+    stages now drove lighter loads and the rise path got ahead. Fix: the last stage's pfet cut from 16
+    to 12 units of 25.8 um (duty 48.2-52.3% at tt, ss_cold, ss_hot, ff_hot, 49.4% at ff_cold_lowdrv;
+    benches/driver.sp through benches/blocks.toml). Trials of 10, 15 and 20 units and of a second nfet
+    row gave spreads of 45.6-56.0%.
+28. **The whole circuit stops with "timestep too small" in band 1 and at the cold corners (not fixed).**
+    The node named moves (the driver's NAND nodes, rb_bankdrv, the load bank's p-well), but the stop
+    comes at the same instant whatever the integration options: rshunt, gmin, abstol, trap and a
+    changed NAND all stopped at 3.60 ns at ss_cold in band 1. With the switches on, the whole bank rides
+    on x, which swings about +-4.4 V there; the p-wells follow to -3.8 V and the deep n-wells dip below
+    0 V. Removing the well junctions (a diagnosis, not a design) let the run finish; a 20-ohm series
+    resistance in the well junctions let ss_cold band 1 finish but moved tt band 0 by 0.36 dB and still
+    stopped ff_cold_lowdrv band 0, so it was not kept. The next tries: bias the deep n-wells from a
+    higher level, or move the switches to the middle of the MIM stack, where the swing is smaller.
