@@ -274,7 +274,7 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - x has one bias, the bank's own 50k from glb; pa prints each p-well over its terminals and its
        deep n-well (pw_dnw_max_v).
      - figures pw_dnw_max_v, lbank_vgs_max_v, rows vmim, vdg_thick
-     - yes (pw_dnw_max_v reaches 0.6 V: pending)
+     - yes (pw_dnw_max_v reaches 0.69 V at ss_cold: pending)
    * - B7
      - Test meas-9.1 bounded a run in seconds.
      - minor

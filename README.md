@@ -42,31 +42,36 @@ core (picture below).
 
 ## Results
 
-All figures are schematic simulations (ngspice, sky130A models; nothing is drawn or extracted yet),
-from `signoff run signoff/rose_band.toml` (bench pa, the whole circuit on transistors, and
-`meas/pa_post.tcl`), the run that `make test` and CI make; the same tt values are in
-`runs/confirm.txt`. "Worst" is over the five corners and both bands.
+Bench pa with the extracted rb_core (Magic, capacitance only) and the other blocks as schematics, from
+`signoff run signoff/rose_band.toml` in `.ci/run` on a clean clone (2026-12-23, this machine). "no value"
+is a run that stopped with "timestep too small" (doc/failures.md, 28). Band 0 is 2.4 GHz, band 1 is
+1.95 GHz.
 
-| row | limit | tt, 2.4 GHz | tt, 1.95 GHz | worst over corners | status |
-|---|---|---|---|---|---|
-| pout_typ: Pout into 50 ohm at typical | >= 16 dBm | 16.70 | 16.72 | (tt only) | met |
-| pout_min: Pout, every corner | >= 13 dBm | 16.70 | 16.72 | 12.57 (ss_hot, 1.95 GHz) | missed at ss_hot: pending |
-| eff_overall: Pout/(Pdc+Pdriver) | >= 25 % | 22.1 | 22.4 | 14.4 (ss_hot, 1.95 GHz) | missed: pending |
-| von_ratio: drain at turn-on / peak | <= 15 % | 42.8 | 64.8 | 84.6 (ff_hot, 1.95 GHz) | missed: pending |
-| vds_thin: M1 peak Vds | <= 1.98 V | 1.48 | 1.48 | 1.68 (ff_hot) | met |
-| vdg_thick: thick devices' peak Vdg | <= 5.5 V | 4.38 | 2.67 | 4.90 (ff_hot, 2.4 GHz) | met |
-| pdc_total: DC power, driver included | <= 220 mW | 212.1 | (2.4 GHz only) | (tt only) | met |
-| pout_mismatch: 8 fixed-seed samples | >= 16 dBm | 16.67-16.76 over 16 runs | | | met |
-| von_mismatch: 8 fixed-seed samples | <= 15 % | 41.5-65.6 over 16 runs | | | missed: pending |
-| vmim (project row): MIM peak voltage | <= 5 V | 3.46 | 2.72 | 3.88 (ff_hot, 2.4 GHz) | met |
-| h2 (stretch) | <= -30 dBc | -24.5 | -28.3 | (tt only) | missed (stretch) |
-| eff_typ (stretch) | >= 35 % | 22.1 | 22.4 | (tt only) | missed (stretch) |
-| model_agreement, logic_bench, logic_reset, flow_* | | | | | not built yet: pending |
+| row | limit | band | tt | ss_hot | ss_cold | ff_hot | ff_cold_lowdrv | status |
+|---|---|---|---|---|---|---|---|---|
+| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 16.68 | 14.10 | 16.38 | 17.94 | no value | pending |
+| | | 1 | 15.65 | 10.46 | 12.16 | 17.60 | no value | pending |
+| eff_overall | >= 25 % | 0 | 30.6 | 27.1 | 31.6 | 29.5 | no value | pending |
+| | | 1 | 18.1 | 8.6 | 8.5 | 22.5 | no value | pending |
+| von_ratio | <= 15 % | 0 | 68.9 | 63.3 | 57.4 | 71.3 | no value | pending |
+| | | 1 | 13.0 | 20.5 | 20.5 | 19.9 | no value | pending |
+| vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.66 | no value | pending |
+| vdg_thick | <= 5.5 V | 0 / 1 | 3.93 / 2.50 | 3.28 / 1.68 | 3.79 / 2.44 | 4.37 / 2.94 | no value | pending |
+| vmim (project row) | <= 5 V | 0 / 1 | 3.65 / 3.88 | 3.01 / 2.86 | 3.41 / 3.00 | 4.02 / 4.23 | no value | pending |
+| pdc_total | <= 220 mW | 0 | 152.0 | | | | | met |
+| h2 (stretch) | <= -30 dBc | 0 / 1 | -29.0 / -22.8 | | | | | missed |
+| eff_typ (stretch) | >= 35 % | 0 / 1 | 30.6 / 18.1 | | | | | missed |
 
-Also from that run, at tt, 2.4 / 1.95 GHz: driver supply 34.6 / 28.4 mW, gsw rise 51 ps, duty 50.8 /
-50.9 %, vcas ripple 97 / 92 mV, loaded Q 5.0 / 5.5. One bench pa run takes 17.4 s (2.4 GHz) and 21.3 s
-(1.95 GHz) on one core (ngspice alone, tt). The A/B sweep (runs/ab_sweep_*.csv) reached 17.4 dBm with
-continuous capacitances; the real banks cost about 0.7 dB (runs/trim_*.csv, doc/failures.md).
+Mismatch (8 fixed-seed samples at tt): band 0 gives 16.65-16.71 dBm and turn-on at 67-70%, band 1
+15.65-15.66 dBm and 12.5-13.6%. rb_core alone (`signoff run signoff/rb_core.toml`, same CI run): DRC clean, LVS match,
+34,849 um2, the layout fault caught by LVS; core_vdg_thick 1.6-3.2 V where the bench ran, but 4 of its 10
+runs stop. The core gives 41-83 mA of saturation current per pF of drain capacitance over the corners
+(runs/iv.txt, schematic), against 106-183 mA/pF for zero-voltage class E at 2.4 GHz, which is why the
+turn-on share stays high in band 0.
+
+Band 0 is close to its rows: every row that runs meets its limit except the turn-on share. Band 1 is not:
+its load bank was not picked by the sweep, and it misses power and efficiency. ff_cold_lowdrv stops in
+both bands.
 
 ## Commands
 
@@ -76,9 +81,10 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
-CI (`.ci/run`, which runs `bash setup.sh && make test`) took 75 s on a clean clone with an empty HOME on
-this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF OPEN; about 26 bench pa runs of 17-21 s on one
-core each, so roughly 4 minutes on 2 cores.
+CI (`.ci/run`, which runs `bash setup.sh && make test`) took 1386 s on a clean clone with an empty
+HOME on this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF OPEN on both configurations. A bench
+pa run with the extracted core takes 1-4 minutes on one core, so a CI run on 2 cores is estimated at
+about 1.5 hours (not measured).
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
 committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick; recorded,
