@@ -113,7 +113,7 @@ First review
    * - m4
      - The drain-bank switch is saturation-limited at ss too.
      - minor
-     - Sized on current (sweep/banks.tcl).
+     - Sized on current (12 units of 100 um in rb_core).
      - bench pa band 1 rows at the ss corners
      - pending
    * - m5
@@ -186,10 +186,10 @@ Second review
        (1-k)*Cb; one switch at k about 0.4 rectifies into a 5.8-9 V crest.
      - serious
      - Two switches in series with every node biased through resistors; fixed C0 and Cb solved together
-       from both bands' picks (sweep/banks.tcl), counting the off bank, then trimmed with the real banks
+       from both bands' picks, counting the off bank, then trimmed with the real banks
        in the whole circuit. The bank's wells load x to ground (doc/failures.md, 17): its switches are
        2000 um and its k about 0.75, so each off switch takes more of the x-o voltage than planned.
-     - ``make sweep`` (spice/rb_banks.spice, runs/trim_*.csv); bench pa both bands, rows vdg_thick,
+     - ``make sweep`` and runs/retrim_extracted.txt (spice/rb_banks.spice); bench pa both bands, rows vdg_thick,
        pout_typ
      - yes
    * - S2

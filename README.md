@@ -10,20 +10,20 @@ band pin switches MIM banks on the drain and across C0; a power-down pin holds t
 
 This is step 2 in progress: the revised operating point (C0 and the load bank ahead of L0, a 7-ohm
 match, M2 at 9600 um, a smaller driver) on transistors at every corner, with rb_core drawn in Magic and
-its extracted netlist in every bench. Band 1 and the cold corners do not yet run to the end in ngspice,
-and several rows are unmet: every such row and every part not built stands in `signoff/pending`.
+its extracted netlist in every bench. The ff_cold_lowdrv corner does not yet run to the end in ngspice,
+band 1 misses power and efficiency, and several rows are unmet: every such row and every part not built stands in `signoff/pending`.
 
 ## Block diagram
 
 ```
             VDRV (1.62-1.98 V)                                 VPA (1.35-1.65 V)
               |                                                    |
- carrier -50R-+-> rb_driver --gsw--> +------ rb_core (drawn) -----+ Lc = L0/H (lumped, Q 20, H 6.5)
+ carrier -50R-+-> rb_driver --gsw--> +------ rb_core (drawn) -----+ Lc = L0/H (lumped, Q 20, H 8)
  (0..VDRV)      NAND + 3 inverters,  | M1 nfet_01v8 1200 um       |
                 stuck-high guard     | M2 g5v0d10v5 9600 um (vcas)|
                      ^ en            | drain bank: 2 MIM + switch +-- drain
  pd (en = NOT pd) ---+               +----------------------------+     |
- band ------> rb_bankdrv --gd--> drain bank switch                      = C0 0.85 pF || rb_lbank
+ band ------> rb_bankdrv --gd--> drain bank switch                      = C0 0.95 pF || rb_lbank
                           \--gl--> rb_lbank (3 MIMs toward the drain,   |  (x biased by the bank, 50k)
                                    2 deep-n-well switches toward x)     x
  rb_bias: 64 res_high_po units, 63/64 VDRV + 100 pF MIM -> vcas         L0 3.36 nH (Q 20, loaded Q 5)
