@@ -5,6 +5,9 @@ simulations (ngspice with the sky130A models at tt unless said) of the runs name
 
 ## Switch core and network (rb_core, rb_network)
 
+Entries 1-18 are from the first operating point; the runs/ records they name were removed with it and
+are in the history.
+
 1. **First cut gave 14-15 dBm at 32-34% drain efficiency.** M2 3200 um, M1 1200 um as single instances,
    match to 15 ohm, ideal 25-ps gate drive (exploration runs, not kept). Cause: M2's channel loss: at
    Vgs about 1.65 V (vcas 0.97 VDRV less M1's Vds) its on-resistance is about 8 kohm.um, and with the
