@@ -1,13 +1,13 @@
 * rb_core: cascoded class-E switch and drain band bank (the drawn core)
 .subckt rb_core drain gsw vcas gd vss
 
-* M1, thin oxide: 24 units of 50 um, 3 rows of 8
+* M1, thin oxide: 24 units of 50 um (drawn as one row of 24)
 * 1200 um carries the 0.3-A peak at Vds 0.2 V with VDRV at 1.62 V; wider costs driver power
 xm1r0 mid gsw vss vss rb_core_m1row
 xm1r1 mid gsw vss vss rb_core_m1row
 xm1r2 mid gsw vss vss rb_core_m1row
 
-* M2, thick oxide at L 0.5 (holds 5.5 V): 96 units of 100 um, 12 rows of 8
+* M2, thick oxide at L 0.5 (holds 5.5 V): 96 units of 100 um (drawn as 6 rows of 16)
 * 9600 um sized on saturation current and channel loss; its drain strips are most of Cs
 xm2r0 drain vcas mid vss rb_core_m2row
 xm2r1 drain vcas mid vss rb_core_m2row
