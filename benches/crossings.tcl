@@ -83,14 +83,13 @@ set verdicts {}
 foreach {bench cell} $benches {
     foreach corner $corners {
         lassign [dict get $results $bench/$corner] status output figures
+        lappend lines [simpool::line "$bench $corner" $status $output $figures]
         if {[dict size $figures] == 0} {
             incr empty
-            set reason [lindex [split [string trim $output] \n] 0]
-            lappend lines "$bench $corner: no figures (exit $status): $reason"
-            lappend verdicts [format "%-10s %-8s %-14s MISS no figures: %s" $cell $bench $corner $reason]
+            lappend verdicts [format "%-10s %-8s %-14s MISS no figures: %s" $cell $bench $corner \
+                [simpool::reason $output]]
             continue
         }
-        lappend lines "$bench $corner: [join [lmap {name value} $figures {set _ "$name=$value"}] {, }]"
         set misses [judge [dict get $rules $bench] $figures]
         if {[llength $misses]} {
             lappend verdicts [format "%-10s %-8s %-14s MISS %s" $cell $bench $corner [join $misses {; }]]
@@ -99,21 +98,14 @@ foreach {bench cell} $benches {
         }
     }
 }
-set out [open [dict get $options -out] w]
-puts $out "Block benches at the crossings, schematic (benches/crossings.toml, make crossings)."
-puts $out "Run [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC,\
-    [expr {[clock seconds] - $started}] s; corners:"
-puts $out "  ss_cold        ss, VDRV 1.62 V, VPA 1.65 V, -40 C, res and cap high"
-puts $out "  ff_hot_lowsup  ff, VDRV 1.62 V, VPA 1.35 V, 85 C, res and cap low"
-puts $out "  tt_rc_high     tt, VDRV 1.8 V, VPA 1.5 V, 27 C, res and cap high"
-puts $out "  tt_rc_low      tt, VDRV 1.8 V, VPA 1.5 V, 27 C, res and cap low"
-puts $out ""
-puts $out "FIGURES"
-puts $out [join $lines \n]
-puts $out ""
-puts $out "VERDICTS"
-puts $out [join $verdicts \n]
-close $out
+simpool::record [dict get $options -out] \
+    "Block benches at the crossings, schematic (benches/crossings.toml, make crossings)." $started \
+    "; corners:" [list {
+        "  ss_cold        ss, VDRV 1.62 V, VPA 1.65 V, -40 C, res and cap high"
+        "  ff_hot_lowsup  ff, VDRV 1.62 V, VPA 1.35 V, 85 C, res and cap low"
+        "  tt_rc_high     tt, VDRV 1.8 V, VPA 1.5 V, 27 C, res and cap high"
+        "  tt_rc_low      tt, VDRV 1.8 V, VPA 1.5 V, 27 C, res and cap low"
+    } [list FIGURES [join $lines \n]] [list VERDICTS [join $verdicts \n]]]
 puts [join $verdicts \n]
 
 if {$empty} {

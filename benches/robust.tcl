@@ -111,14 +111,12 @@ foreach {key bench command} $jobs {
     lassign $key corner band case
     lassign [dict get $results $key] status output figures
     set label "$corner band $band case $case ([dict get $casename $case])"
+    lappend lines [simpool::line $label $status $output $figures]
     if {[dict size $figures] == 0} {
-        set reason [lindex [split [string trim $output] \n] 0]
-        lappend lines "$label: no figures (exit $status): $reason"
-        lappend fails "FAIL $label: no figures: $reason"
+        lappend fails "FAIL $label: no figures: [simpool::reason $output]"
         lappend table [format "| %s | %s | %s | no figures | | | | | | |" $corner $band $case]
         continue
     }
-    lappend lines "$label: [join [lmap {name value} $figures {set _ "$name=$value"}] {, }]"
     set thick [worst $figures max_st_thick_*]
     set thin [worst $figures max_st_thin_*]
     set gsw [show $figures gsw_pd_max_v %.4f]
@@ -144,27 +142,21 @@ foreach {key bench command} $jobs {
 }
 
 # RECORD
-set out [open [dict get $options -out] w]
-puts $out "Bench robust, the whole circuit on transistors, schematic (benches/blocks.toml, make robust)."
-puts $out "Run [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC,\
-    [expr {[clock seconds] - $started}] s, [expr {[llength $jobs] / 3}] runs."
-puts $out "Cases: 1 stuck carrier for 5 ns then pd, 2 band pin changed and 110 ns more, 3 pd for 6 ns then"
-puts $out "release. Maxima over the whole run. gsw in power-down: from its first instant under 0.4 V from 0.5 ns"
-puts $out "after en falls to the release, and before en first rises; off is en's fall to gsw's last fall under 0.4 V."
-puts $out ""
-puts $out "| corner | band | case | thick Vdg (V) | M1 Vds (V) | MIM (V) | gsw in pd (V) | drain peak (V) | timing |"
-puts $out "|---|---|---|---|---|---|---|---|---|"
-puts $out [join $table \n]
-puts $out ""
-puts $out "FIGURES"
-puts $out [join $lines \n]
-puts $out ""
 if {[llength $fails]} {
-    puts $out [join $fails \n]
+    set verdict [join $fails \n]
 } else {
-    puts $out "No limit passed: thick-oxide drain-gate 5.5 V, M1 Vds 1.98 V, gsw in power-down 0.4 V."
+    set verdict "No limit passed: thick-oxide drain-gate 5.5 V, M1 Vds 1.98 V, gsw in power-down 0.4 V."
 }
-close $out
+simpool::record [dict get $options -out] \
+    "Bench robust, the whole circuit on transistors, schematic (benches/blocks.toml, make robust)." \
+    $started ", [expr {[llength $jobs] / 3}] runs." [list {
+        "Cases: 1 stuck carrier for 5 ns then pd, 2 band pin changed and 110 ns more, 3 pd for 6 ns then"
+        "release. Maxima over the whole run. gsw in power-down: from its first instant under 0.4 V from 0.5 ns"
+        "after en falls to the release, and before en first rises; off is en's fall to gsw's last fall under 0.4 V."
+    } [list \
+        "| corner | band | case | thick Vdg (V) | M1 Vds (V) | MIM (V) | gsw in pd (V) | drain peak (V) | timing |" \
+        "|---|---|---|---|---|---|---|---|---|" [join $table \n]] \
+    [list FIGURES [join $lines \n]] [list $verdict]]
 
 puts [join $table \n]
 if {[llength $fails]} {

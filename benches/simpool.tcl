@@ -103,3 +103,32 @@ proc ::simpool::collect {bench key outdir channel} {
     start
     set done 1
 }
+
+# RECORDS
+proc ::simpool::reason {output} {
+    return [lindex [split [string trim $output] \n] 0]
+}
+
+# a run's line under FIGURES
+proc ::simpool::line {label status output figures} {
+    if {[dict size $figures] == 0} {
+        return "$label: no figures (exit $status): [reason $output]"
+    }
+    return "$label: [join [lmap {name value} $figures {set _ "$name=$value"}] {, }]"
+}
+
+# Title, then the start and length of the run followed by $stamp, then the blocks with a blank line
+# between them; each element of a block is written as one puts.
+proc ::simpool::record {file title started stamp blocks} {
+    set out [open $file w]
+    puts $out $title
+    puts $out "Run [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC,\
+        [expr {[clock seconds] - $started}] s$stamp"
+    set first 1
+    foreach block $blocks {
+        if {!$first} { puts $out "" }
+        set first 0
+        foreach text $block { puts $out $text }
+    }
+    close $out
+}
