@@ -1,43 +1,20 @@
 * rb_driver bench: the tapered gate driver, loaded by the real next stage (the switch M1)
-*
-* Carrier: 0..VDRV square wave at fc (2.4 GHz, or 1.95 GHz with band = 1), 25-ps edges, from 50 ohm;
-* the pulse width is set so that the time above 50% is exactly half a period. en: VDRV through 1 kohm
-* (enon = 1), or 0 V.
-* Load: M1 as in spice/rb_core.spice: 24 units of nfet_01v8 50 um (5 fingers of 10 um), in 3 rows of 8
-* (each unit its own instance, so each has its own body network, as in the core), 1200 um in all, with
-* the drain through 5 ohm to 1.0 V (in the PA the cascode holds it near 0.2..1.0 V), plus 50 fF of
-* estimated wire load on the gsw trunk.
-*
-* Modes, by parameter (signoff sim ... --at NAME=VALUE):
-*   default     normal running. Figures over the last 10 whole periods after 8 ns (the guard's average
-*               node needs about 5 tau to settle; the edges and the power settle in 2 ns):
-*               drv_mw, gsw_rise_ps, gsw_fall_ps (10-90%, worst period), gsw_duty_pct (time above
-*               VDRV/2 over the period, mean), delay_ps (carrier 50% to gsw 50%, mean of both edges),
-*               delay_skew_ps (rise delay minus fall delay), cin_ff (charge into the carrier pin over its
-*               rising edge and the first stage's transition, 150 ps, over VDRV), guard_ripple_mv (gav's
-*               peak to peak in the window), guard_peak_v (gav's peak over the whole run), guard_trip_v
-*               (gav at the trip, from a DC sweep of the carrier level), guard_trip_frac (carrier level
-*               at the trip over VDRV), guard_margin_v (trip level minus peak).
-*   tstuck=T    the carrier sticks high from T on (en high); run to T + 80 ns: stuck_guard_tau_ns
-*               (gav's time constant, 63% of its step), stuck_trip_ns (carrier stuck to the guard's
-*               trip), stuck_fall_ns (gsw 90% to 10%), stuck_t10_ns (carrier stuck to gsw at 10%),
-*               stuck_idd_ua (mean supply current over the last 2 ns, tripped and settled),
-*               stuck_gsw_end_v.
-*   enon=0      en held low: enlow_gsw_max_v (gsw's maximum over the run).
-*   tenoff=T    en falls at T (25-ps edge, through 1 kohm): enoff_ns (en 50% to gsw's last fall
-*               through 0.1 V) and enoff_gsw_max_v (gsw's maximum over the last 2 ns).
-*
-* band: 0 for 2.4 GHz, 1 for 1.95 GHz (the project's row parameter); fc may also be set directly
+
+* RUN PARAMETERS
 .param band = 0
 .param fc = {band > 0.5 ? 1.95e9 : 2.4e9}
-.param tstuck = 1
-.param enon = 1
-.param tenoff = 1
+.param tstuck = 1                    ; carrier stuck high from then
+.param enon = 1                      ; 0 holds en low
+.param tenoff = 1                    ; en falls then
 .param tper = {1/fc}
 .param tdel = 100p
+
+* The window starts after 8 ns because the guard's average needs about 5 tau to settle. Edges and
+* power settle in 2 ns.
 .param t0 = {tdel + (floor(8e-9*fc) + 1)*tper}
 .param tend = {t0 + 10*tper}
 .param tstop = {tstuck < 1 ? tstuck + 80e-9 : (tenoff < 1 ? tenoff + 6e-9 : tend + tper)}
+
 .csparam fc_c = {fc}
 .csparam tper_c = {tper}
 .csparam t0_c = {t0}
@@ -48,8 +25,11 @@
 .csparam tenoff_c = {tenoff}
 .csparam vdd_c = {vdd}
 
+* SUPPLY
 vsup vdrv 0 {vdd}
-* carrier: the pulse, or'ed with a step for the stuck-high case (bench sources, outside the IP)
+
+* CARRIER AND EN
+* 50 ohm source, 25-ps edges, exactly half a period above 50%, or'ed with the stuck-high step
 vpul cp 0 pulse(0 {vdd} {tdel} 25p 25p {tper/2 - 25p} {tper})
 vstk cs 0 pulse(0 {vdd} {tstuck} 25p 25p 10 20)
 bcar cb 0 v = max(v(cp), v(cs))
@@ -58,10 +38,12 @@ vcin cin carrier 0
 ven enp 0 pulse({vdd*enon} 0 {tenoff} 25p 25p 10 20)
 ren enp en 1k
 
+* DRIVER
 xdrv carrier en gsw vdrv 0 rb_driver
 
-* load: the switch M1, three rows of eight 50-um units (copy of rb_core_m1row in spice/rb_core.spice;
-* per unit 3 drain and 3 source strips of 10 x 0.29 um)
+* LOAD
+* M1 copied from rb_core_m1row: three rows of eight 50-um units, each unit 3 drain and 3 source
+* strips of 10 x 0.29 um and its own instance, so each has its own body network as in the core.
 .subckt drv_m1row d g s b
 xu0 d g s b sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad={3*10*0.29} as={3*10*0.29} pd={3*2*(10+0.29)} ps={3*2*(10+0.29)}
 xu1 d g s b sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad={3*10*0.29} as={3*10*0.29} pd={3*2*(10+0.29)} ps={3*2*(10+0.29)}
@@ -76,8 +58,8 @@ xm1r0 mid gsw 0 0 drv_m1row
 xm1r1 mid gsw 0 0 drv_m1row
 xm1r2 mid gsw 0 0 drv_m1row
 rmid mid dd 5
-vdd1 dd 0 1.0
-* estimated wire load: the gsw trunk from the driver to M1's gate fingers
+vdd1 dd 0 1.0                        ; the cascode holds mid near 0.2-1.0 V
+* gsw trunk, estimated
 cwire gsw 0 50f
 
 .save v(carrier) v(en) v(gsw) v(xdrv.gav) v(xdrv.trip) i(vsup) i(vcin)
@@ -89,7 +71,8 @@ let v50 = 0.5*vdd_c
 let v90 = 0.9*vdd_c
 tran 0.5p $&tstop_c 0 1p
 if tstuck_c < 1
-  * stuck-high case
+
+* STUCK CARRIER
   let tcs = tstuck_c + 12.5e-12
   meas tran t_trip when v(xdrv.trip)=$&v50 rise=1 td=$&tcs
   meas tran t_f90 when v(gsw)=$&v90 fall=1 td=$&t_trip
@@ -98,7 +81,7 @@ if tstuck_c < 1
   let tq1 = tstop_c - 1e-12
   meas tran i_trip avg i(vsup) from=$&tq0 to=$&tq1
   meas tran gsw_end find v(gsw) at=$&tq1
-  * the guard's time constant: gav moves from its value at the stuck edge towards its final value
+* guard time constant, 63% of gav's step
   meas tran g_0 find v(xdrv.gav) at=$&tcs
   meas tran g_e find v(xdrv.gav) at=$&tq1
   let g63 = g_0 + 0.632*(g_e - g_0)
@@ -117,14 +100,16 @@ if tstuck_c < 1
   quit
 end
 if enon_c < 0.5
-  * en held low
+
+* EN HELD LOW
   let tq1 = tstop_c - 1e-12
   meas tran gmax max v(gsw) from=0 to=$&tq1
   echo "enlow_gsw_max_v = $&gmax"
   quit
 end
 if tenoff_c < 1
-  * en falls while running
+
+* EN FALLS WHILE RUNNING
   let tq0 = tstop_c - 2e-9
   let tq1 = tstop_c - 1e-12
   meas tran t_en when v(en)=$&v50 fall=1
@@ -135,10 +120,13 @@ if tenoff_c < 1
   echo "enoff_gsw_max_v = $&gmax"
   quit
 end
-* normal running
+
+* NORMAL RUNNING
 meas tran iavg avg i(vsup) from=$&t0_c to=$&tend_c
 let r_p = -iavg*vdd_c*1e3
 echo "drv_mw = $&r_p"
+
+* worst edges, mean duty and delay
 let sd = 0
 let sdr = 0
 let sdf = 0
@@ -146,7 +134,7 @@ let wr = 0
 let wf = 0
 let k = 0
 repeat 10
-  * period k of the window; a failed measure leaves no vector, so the sums below fail the run
+* A failed measure leaves no vector, so the sums below void the run rather than reuse a stale value.
   let tk = t0_c + k*tper_c - 5e-12
   meas tran tc_r when v(carrier)=$&v50 rise=1 td=$&tk
   meas tran tr10 when v(gsw)=$&v10 rise=1 td=$&tk
@@ -174,18 +162,22 @@ echo "gsw_fall_ps = $&r_b"
 echo "gsw_duty_pct = $&r_c"
 echo "delay_ps = $&r_d"
 echo "delay_skew_ps = $&sk"
+
+* input charge, rising edge and first stage
 let tq = t0_c - 5e-12
 let tq2 = tq + 150e-12
 meas tran qin integ i(vcin) from=$&tq to=$&tq2
 let r_f = qin/vdd_c*1e15
 echo "cin_ff = $&r_f"
+
+* GUARD
 let tq3 = tstop_c - 1e-12
 meas tran gpk max v(xdrv.gav) from=0 to=$&tq3
 meas tran gmn min v(xdrv.gav) from=$&t0_c to=$&tend_c
 let r_r = (gpk - gmn)*1e3
 echo "guard_ripple_mv = $&r_r"
 set gpk_s = "$&gpk"
-* the guard's trip level: DC sweep of the carrier level (gav then sits at 2/3 of it)
+* trip level from a DC sweep of the carrier (gav sits at 2/3 of it)
 dc vstk 0 $&vdd_c 1m
 meas dc vtrip find v(xdrv.gav) when v(xdrv.trip)=$&v50 rise=1
 meas dc ctrip find v(carrier) when v(xdrv.trip)=$&v50 rise=1

@@ -1,16 +1,15 @@
 * Rose Band bench lbank: the load-network band switch across C0, gate drive from rb_bankdrv
 .include ../spice/rb_banks.spice
 
-* PARAMETERS
-* bank 0 is band 0 (switches off), bank 1 band 1 (on); settle = 1 steps the bank pin at 20 ns, no RF
-.param bank = 0
-.param settle = 0
+* RUN PARAMETERS
+.param bank = 0                              ; 0 band 0 and off, 1 band 1 and on
+.param settle = 0                            ; 1 steps the bank pin at 20 ns, no RF
 .param fc = {bank > 0.5 ? 1.95e9 : 2.4e9}
 .param nper = 40
 
-* RF at the bank's pins, fundamentals of bench pa at tt (schematic, last 10 of 26 periods). The drive is
-* given as x (b to ground) and the voltage across C0, with x leading it by phx degrees; the drain's
-* harmonics are left out, so the stress maxima here are no substitute for bench pa's.
+* The drive is the fundamentals of bench pa at tt (schematic, last 10 of 26 periods), given as x (b to
+* ground) and the voltage across C0, which x leads by phx degrees. The drain's harmonics are left out,
+* so the stress maxima here do not replace bench pa's.
 .param amp = {bank > 0.5 ? 3.35 : 5.5}       ; across C0 (V)
 .param ax = {bank > 0.5 ? 4.0 : 6.1}         ; x to ground (V)
 .param phx = {bank > 0.5 ? 159 : 164}        ; x against the C0 voltage (degrees)
@@ -31,11 +30,12 @@ cgdl gd 0 3e-12                              ; drain-bank switch gate in rb_core
 .param wc = {2*3.14159265*fc}
 .param rfon = {1 - settle}
 bxs xs 0 v = {rfon*ax} * min(time/{tramp}, 1) * sin({wc}*time)
+* a rides on VPA, the drain's DC
 bas as 0 v = {vpa} + {rfon} * min(time/{tramp}, 1) * ({ax}*sin({wc}*time) + {amp}*sin({wc}*time - {phx*3.14159265/180}))
 ras as ap 0.5
 
-* x has no DC path but the bank's bias resistors, so it is reached through a capacitor: 1 nF keeps
-* it stiff at RF, and in settle runs 4 pF stands in for Cm, so that x's DC moves as in the amplifier.
+* x has no DC path but the bank's bias resistors, so it is reached through a capacitor. 1 nF keeps it
+* stiff at RF. In settle runs 4 pF stands in for Cm, to make x's DC move as fast as in the amplifier.
 rxs xs xc 0.5
 cxs xc bp {1e-9*rfon + 4e-12*settle}
 
