@@ -1,7 +1,6 @@
-# A/B sweep of the class-E point in the whole circuit, and the pick that writes spice/rb_banks.spice.
-# The technique follows Antonova, Hristov and Gadjeva, "Application of general-purpose circuit simulators
-# to automated design and investigation of class E power amplifiers", section 2: A = f0/f of the series
-# branch, B = C0/Cj0 against the switch's own junction law, and the least |v_s * i_cs| at turn-on.
+# The A and B axes and the |v_s * i_cs| figure follow Antonova, Hristov and Gadjeva, "Application of
+# general-purpose circuit simulators to automated design and investigation of class E power
+# amplifiers", section 2.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root sweep session.tcl]
@@ -12,6 +11,8 @@ proc usage {} {
     puts stderr "usage: tclsh sweep/ab_sweep.tcl ?-jobs N? ?-out runs? ?-write 1?"
     exit 2
 }
+
+# OPTIONS
 set opt [dict create -jobs 5 -out runs -write 1]
 if {[llength $argv] % 2} usage
 foreach {k v} $argv {
@@ -27,8 +28,7 @@ set cdxgrid {0 0.4p}
 set lbgrid {20 24 28 32 36 40}
 
 # PICK RULE
-# Met rows stay met with room for the extracted core, Pout holds at the worst corner, then the highest
-# worst-corner efficiency, then the lowest turn-on share, then the least |v_s * i_cs|.
+# The tt bounds sit under the row limits to leave room for the extracted core.
 set rule {
     {only points without extra drain capacitance (cdx 0), which the core does not have}
     {tt: pout_dbm >= 16.3, and pdc_mw <= 215 in band 0}
@@ -42,9 +42,9 @@ set worst ss_hot
 set candidates 10
 
 # JUNCTION LAW
-# Cj0/(1+v/Vbi)^m through the core's drain capacitance at 1.5 and 4.5 V, switch off (bench iv, tt).
-# The 0-V point is left out: below vcas - Vth M2 conducts and the drain takes M2's gate and the
-# middle node too, which no junction law describes. Two points fit no Vbi, so Vbi keeps 0.69 V.
+# Cj0/(1+v/Vbi)^m through bench iv's drain capacitance at 1.5 and 4.5 V (tt, switch off). The 0-V
+# point is left out because below vcas - Vth M2 conducts and the drain takes M2's gate and the middle
+# node too. Two points fit no Vbi, so Vbi keeps 0.69 V.
 proc junction_law {} {
     global root
     set out [exec signoff sim [file join $root benches blocks.toml] iv --corner tt --samples 0 \
@@ -60,7 +60,7 @@ proc junction_law {} {
     return [list $cj0 $vbi $m]
 }
 
-# |v_s * i_cs| at the last turn-on, i_cs = Cs(v_s) dv_s/dt, from a point's raw file.
+# |v_s * i_cs| at the last turn-on
 proc vi_turnon {raw cj0 vbi m cdx} {
     set vec [rbmeas::readraw $raw]
     set t [dict get $vec time]
@@ -109,11 +109,12 @@ proc record {file head rows} {
     close $f
 }
 
+# JUNCTION LAW AND L0
 lassign [junction_law] cj0 vbi mj
 puts [format "junction law of the core at tt: Cj0 %.3f pF, Vbi %.3f V, m %.3f" [expr {$cj0 * 1e12}] $vbi $mj]
 set l0 [expr {[spice_value [string map {n e-9} [regexp -inline {[0-9.]+n} [exec grep {^.param rb_l0} [file join $root spice rb_network.spice]]]]]}]
 
-# The pick of a band: tt grid, then the best candidates at the worst corner.
+# PICK OF A BAND
 proc sweep_band {band name axes fixed} {
     global root columns cj0 vbi mj l0 candidates worst rule
     set fc [dict get $session::carrier $band]
@@ -126,6 +127,8 @@ proc sweep_band {band name axes fixed} {
         set combos $next
     }
     foreach c $combos { lappend points [list p[incr i] [concat $fixed $c]] }
+
+    # tt grid
     set tt [grid_run ${name}_tt tt $band $points]
 
     set rows {}
@@ -133,6 +136,7 @@ proc sweep_band {band name axes fixed} {
     foreach p $points {
         lassign $p tag params
         set pd [dict create {*}$params]
+        # A with rb_c0 alone, B against the junction law
         set c0 [spice_value [dict get $pd rb_c0]]
         set cdx [spice_value [dict get $pd cdx]]
         set A [expr {1.0 / (2 * acos(-1) * sqrt($l0 * $c0)) / $fc}]
@@ -160,7 +164,7 @@ proc sweep_band {band name axes fixed} {
         }
     }
 
-    # worst corner for the candidates with the most efficiency at tt
+    # best tt candidates at the worst corner
     set ok [lrange [lsort -real -decreasing -index 1 $ok] 0 [expr {$candidates - 1}]]
     set wpoints [lmap c $ok { list [lindex $c 0] [lindex $c 2] }]
     set ws [expr {[llength $wpoints] ? [grid_run ${name}_$worst $worst $band $wpoints] : {}}]
@@ -179,7 +183,7 @@ proc sweep_band {band name axes fixed} {
         }
     }
 
-    # the pick: best worst-corner efficiency, then turn-on share, then v_s * i_cs
+    # pick
     set pick {}
     if {[llength $passed]} {
         set top [lindex [lsort -real -decreasing -index 1 $passed] 0 1]
@@ -189,6 +193,7 @@ proc sweep_band {band name axes fixed} {
         set pick [lindex [lsort -real -index 3 $near] 0]
     }
 
+    # RECORD
     set head [list "A/B sweep of band $band ($fc Hz): bench pa's whole circuit, schematic; written by sweep/ab_sweep.tcl (make sweep)" \
         [format "core junction law at tt (bench iv): Cj0 %.4e F, Vbi %.4f V, m %.4f; L0 %.4g H; A = f0/f of L0 with rb_c0 alone, B = rb_c0/(Cj0 + cdx)" $cj0 $vbi $mj $l0] \
         "pick rule: [join $rule {; }]" \
@@ -206,6 +211,8 @@ proc sweep_band {band name axes fixed} {
     return [list $pick [llength $points] [llength $ok] [llength $passed]]
 }
 
+# BANDS
+# Band 0 picks H and C0 with lb_c_w held at 28, then band 1 picks lb_c_w on that point.
 set banks [dict create rb_h 5 rb_c0 1.1p lb_c_w 28 cdx 0]
 lassign [sweep_band 0 2g4 [list rb_h $hgrid rb_c0 $c0grid cdx $cdxgrid] {lb_c_w 28}] pick0 n ok passed
 puts "band 0: $n points, $ok met the tt rows, $passed held at $worst; pick [lindex $pick0 4]"
@@ -217,6 +224,7 @@ puts "band 1: $n points, $ok met the tt rows, $passed held at $worst; pick [lind
 if {$pick1 eq ""} { puts stderr "ab_sweep: band 1 has no pick"; exit 1 }
 set banks [dict merge $banks [dict create {*}[lindex $pick1 4]]]
 
+# GENERATED BANKS
 if {![dict get $opt -write]} exit
 set f [open [file join $root spice rb_banks.spice] w]
 puts $f "* spice/rb_banks.spice: generated by sweep/ab_sweep.tcl (make sweep) from runs/ab_sweep_2g4.csv and runs/ab_sweep_1g95.csv"

@@ -1,16 +1,17 @@
-# Bench pa over a grid of parameters at one corner and band, with the extracted core of
-# build/extracted/rb_core.spice (signoff extract signoff/rb_core.toml rb_core).
-# tclsh sweep/grid.tcl CORNER BAND JOBS NAME {PARAM {VALUES}} ...
 source [file join [file dirname [info script]] session.tcl]
 if {[llength $argv] < 5} {
     puts stderr "usage: tclsh sweep/grid.tcl CORNER BAND JOBS NAME {PARAM {VALUES}} ..."
     exit 2
 }
+
 lassign $argv corner band jobs name
+
+# EXTRACTED CORE
 set core [file join $session::root build extracted rb_core.spice]
 if {![file exists $core]} { puts stderr "grid: no $core; run signoff extract signoff/rb_core.toml rb_core"; exit 1 }
 set session::override [dict create rb_core $core]
 
+# POINTS
 set points {{}}
 foreach {param values} [join [lrange $argv 4 end]] {
     set next {}
@@ -20,6 +21,8 @@ foreach {param values} [join [lrange $argv 4 end]] {
 set list {}
 set i 0
 foreach p $points { lappend list [list p[incr i] $p] }
+
+# RUNS
 set res [session::run [file join $session::root build grid $name] $corner $band $list $jobs]
 foreach p $list {
     lassign $p tag params

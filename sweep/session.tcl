@@ -1,17 +1,12 @@
-# Bench pa over a list of points in parallel ngspice sessions, read by meas/pa_post.tcl.
-# Each session loads the kit once and changes parameters with alterparam, so a point costs one
-# transient and no model load.
-
 namespace eval session {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable blocks {rb_driver rb_core rb_bias rb_lbank rb_bankdrv}
     variable carrier {0 2.4e9 1 1.95e9}
-    # block -> file, for a trial of a changed block
-    variable override {}
+    variable override {}                 ;# block to file, for trials
 }
 
 # CORNERS
-# The corners of the locked limits, as dicts (name process vdd temp res cap vpa).
+# from the locked limits
 proc session::corners {} {
     variable root
     set f [open [file join $root signoff rose_band.limits.toml]]
@@ -34,7 +29,7 @@ proc session::corners {} {
     return $out
 }
 
-# The kit's model files for a corner, as signoff loads them.
+# kit models, as signoff loads them
 proc session::header {c} {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set p [dict get $c process]
@@ -60,7 +55,7 @@ proc session::header {c} {
 }
 
 # DECK
-# benches/pa.sp split at .control: its circuit, and its vector lines between run and write.
+# pa.sp's circuit and its vector lines
 proc session::bench {} {
     variable root
     set f [open [file join $root benches pa.sp]]
@@ -85,7 +80,8 @@ proc session::bench {} {
     return [list [join $circuit \n] [join $vectors \n] $written]
 }
 
-# One session deck: points is a list of {tag {param value ...}}.
+# A session loads the kit once and moves from point to point by alterparam and reset, so a point
+# costs one transient and no model load.
 proc session::deck {c band points extra} {
     variable root
     variable blocks
@@ -109,13 +105,14 @@ proc session::deck {c band points extra} {
 }
 
 # RUN
-# Runs the points in up to jobs sessions; returns a dict tag -> {status figures-dict-or-reason}.
+# tag to {ok figures} or {failed reason}
 proc session::run {dir cname band points {jobs 4} {extra ""}} {
     variable root
     variable carrier
     set c [dict get [corners] $cname]
     file delete -force $dir
     file mkdir $dir
+    # Without these lines the ff models fail ngspice's model check.
     set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
     set n [expr {min($jobs, [llength $points])}]
     set chunks [lrepeat $n {}]
@@ -134,7 +131,7 @@ proc session::run {dir cname band points {jobs 4} {extra ""}} {
         close $f
         lappend pids [exec sh -c "cd '$sdir' && exec ngspice -b session.sp > session.log 2>&1" &]
     }
-    # poll until every session has ended (2 s a poll, at most 10800 polls)
+    # wait for every session
     for {set i 0} {$i < 10800} {incr i} {
         set alive 0
         foreach pid $pids {
