@@ -132,12 +132,11 @@ proc unit_array {kind cell cols rows x0 y0 gate_left ring_left ring_right} {
     return [list $xs $ys]
 }
 
-# Vertical straps on metal 3, one pair per column: side -1 (drain band) or 1 (source band).
-proc m3_strap {kind x side y0 y1} {
+# Vertical strap over one side of a column: side -1 (drain band) or 1 (source band).
+proc strap {kind layer x side y0 y1} {
     set a [expr {$x + $side*[geo $kind strap_in]}]
     set b [expr {$x + $side*[geo $kind strap_out]}]
-    fill_box metal3 [expr {min($a,$b)}] $y0 [expr {max($a,$b)}] $y1
-    return [list [expr {min($a,$b)}] [expr {max($a,$b)}]]
+    fill_box $layer [expr {min($a,$b)}] $y0 [expr {max($a,$b)}] $y1
 }
 
 proc band_via {kind x side yc band {layer via2}} {
@@ -161,6 +160,35 @@ proc ring_via {kind x side yc} {
     }
 }
 
+# Array whose sources go to the vss bus and whose drains run up on metal 3 to drain_top, with its
+# gate strip on metal 3 from gate_x0 to gate_x1. Used for M1 and for the drain-bank switch.
+proc switch_array {kind cell cols rows x0 y0 gate_x0 gate_x1 drain_top} {
+    set px [pitch_x $kind]
+    set py [pitch_y $kind]
+    set hw [geo $kind hw]
+    set gm [geo $kind gate_m2]
+    lassign [unit_array $kind $cell $cols $rows $x0 $y0 $gate_x0 \
+        [expr {$x0 - $px/2}] [expr {$x0 + ($cols - 0.5)*$px}]] xs ys
+    set ring_hi [expr {[lindex $ys end] + $py/2 + 0.4}]
+    foreach x $xs {
+        strap $kind metal3 $x -1 [expr {[lindex $ys 0] + 0.3}] $drain_top
+        strap $kind metal3 $x 1 1.0 $ring_hi
+        foreach y $ys {
+            band_via $kind $x -1 $y drain
+            band_via $kind $x 1 $y source
+            ring_via $kind $x 1 $y
+        }
+    }
+
+    # gate strip
+    fill_box metal3 $gate_x0 [expr {[lindex $ys 0] - $hw - 0.46}] $gate_x1 [expr {[lindex $ys end] + $hw + 0.46}]
+    foreach y $ys {
+        fill_box via2 [expr {$gate_x0+0.1}] [expr {$y+$hw-$gm+0.1}] [expr {$gate_x1-0.1}] [expr {$y+$hw+0.36}]
+        fill_box via2 [expr {$gate_x0+0.1}] [expr {$y-$hw-0.36}] [expr {$gate_x1-0.1}] [expr {$y-$hw+$gm-0.1}]
+    }
+    return [list $xs $ys]
+}
+
 # TOP CELL
 load rb_core
 box values 0 0 0 0
@@ -179,28 +207,31 @@ set gate_x0 -4.0
 set gate_x1 -1.0
 
 # M2, CASCODE
+# Drain straps run on metal 5 over the drain half of each column and mid straps on metal 4 over the
+# source half, so that no strap lies over the other net's band or strap. With both on metal 3 the
+# straps crossed every unit's opposite band and gave most of the drain-mid coupling outside the units.
 set vss_m2_x0 [expr {$w2 + 0.6}]
 set vss_m2_x1 [expr {$w2 + 3.9}]
 lassign [unit_array m2 rb_core_m2u $m2_cols $m2_rows [expr {[pitch_x m2]/2}] $m2_y0 \
     $gate_x0 0 $vss_m2_x1] m2_xs m2_ys
 set d_lo [expr {[lindex $m2_ys 0] + 0.3}]
-set d_hi [expr {[lindex $m2_ys end] + [geo m2 hw] - [geo m2 gate_m2] - 0.3}]
 set s_hi [expr {[lindex $m2_ys end] - 0.3}]
+set top_lo [expr {$m2_top + 0.5}]
+set top_hi [expr {$m2_top + 4.0}]
+set band_top [expr {[geo m2 hw] - [geo m2 gate_m2] - 0.3}]
 foreach x $m2_xs {
-    m3_strap m2 $x -1 $d_lo $d_hi
-    m3_strap m2 $x 1 $mid_bot $s_hi
+    strap m2 metal5 $x -1 $d_lo $top_hi
+    strap m2 metal4 $x 1 $mid_bot $s_hi
     foreach y $m2_ys {
         band_via m2 $x -1 $y drain
         band_via m2 $x -1 $y drain via3
+        fill_box via4 [expr {$x-3.3}] [expr {$y+0.5}] [expr {$x-0.5}] [expr {$y+$band_top-0.2}]
         band_via m2 $x 1 $y source
+        band_via m2 $x 1 $y source via3
     }
+    fill_box via4 [expr {$x-3.3}] [expr {$top_lo+0.3}] [expr {$x-0.5}] [expr {$top_hi-0.3}]
 }
-# Drain on metal 4 over the drain straps only: a whole plate over the mid straps put 2.9 pF between
-# drain and mid.
-foreach x $m2_xs {
-    fill_box metal4 [expr {$x - [geo m2 strap_out]}] $d_lo [expr {$x - [geo m2 strap_in]}] [expr {$m2_top + 4.0}]
-}
-fill_box metal4 0 [expr {$m2_top + 0.5}] $w2 [expr {$m2_top + 4.0}]
+fill_box metal4 0 $top_lo [expr {$w2 + 5.0}] $top_hi
 fill_box metal3 $vss_m2_x0 1.0 $vss_m2_x1 [expr {[lindex $m2_ys end] + [pitch_y m2]/2 + 0.4}]
 foreach y $m2_ys {
     ring_via m2 [expr {$vss_m2_x0 - [geo m2 strap_in]}] 1 $y
@@ -214,24 +245,7 @@ foreach y $m2_ys {
 
 # M1, SWITCH
 set m1_x0 [expr {($w2 - $w1)/2 + [pitch_x m1]/2}]
-lassign [unit_array m1 rb_core_m1u $m1_cols $m1_rows $m1_x0 $m1_y0 $gate_x0 \
-    [expr {$m1_x0 - [pitch_x m1]/2}] [expr {$m1_x0 + ($m1_cols - 0.5)*[pitch_x m1]}]] m1_xs m1_ys
-set ring_hi [expr {[lindex $m1_ys end] + [pitch_y m1]/2 + 0.4}]
-foreach x $m1_xs {
-    m3_strap m1 $x -1 [expr {[lindex $m1_ys 0] + 0.3}] $mid_top
-    m3_strap m1 $x 1 1.0 $ring_hi
-    foreach y $m1_ys {
-        band_via m1 $x -1 $y drain
-        band_via m1 $x 1 $y source
-        ring_via m1 $x 1 $y
-    }
-}
-fill_box metal3 $gate_x0 [expr {[lindex $m1_ys 0] - [geo m1 hw] - 0.46}] $gate_x1 \
-    [expr {[lindex $m1_ys end] + [geo m1 hw] + 0.46}]
-foreach y $m1_ys {
-    fill_box via2 [expr {$gate_x0+0.1}] [expr {$y+[geo m1 hw]-[geo m1 gate_m2]+0.1}] [expr {$gate_x1-0.1}] [expr {$y+[geo m1 hw]+0.36}]
-    fill_box via2 [expr {$gate_x0+0.1}] [expr {$y-[geo m1 hw]-0.36}] [expr {$gate_x1-0.1}] [expr {$y-[geo m1 hw]+[geo m1 gate_m2]-0.1}]
-}
+lassign [switch_array m1 rb_core_m1u $m1_cols $m1_rows $m1_x0 $m1_y0 $gate_x0 $gate_x1 $mid_top] m1_xs m1_ys
 
 # MID BUS
 fill_box metal3 0 $mid_bot $w2 $mid_top
@@ -256,7 +270,8 @@ set cd_half [expr {$mim_side/2.0 - 0.195}]
 put_cell rb_core_mim $cd1_x $cd_y
 put_cell rb_core_mim $cd2_x $cd_y
 
-fill_box metal4 [expr {[lindex $m2_xs end] - [geo m2 strap_out]}] [expr {$cd_y-$cd_half}] [expr {$cd1_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
+fill_box metal4 [expr {$w2 + 0.1}] [expr {$cd_y-$cd_half}] [expr {$cd1_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
+fill_box metal4 [expr {$w2 + 0.1}] [expr {$cd_y+$cd_half-1.0}] [expr {$w2 + 5.0}] $top_hi
 fill_box metal4 [expr {$cd1_x + $mim_side/2.0 + 0.43}] [expr {$cd_y-$cd_half}] [expr {$cd2_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
 
 # balancing and hold resistors, tops level with the array
@@ -314,23 +329,8 @@ set db_top [expr {$cd_y - $mim_side/2.0 - 0.2 - 4.0}]
 set db_y0 [expr {$db_top - ($db_rows - 0.5)*[pitch_y m2]}]
 set gd_x1 [expr {$db_x0 - [pitch_x m2]/2 - 0.6}]
 set gd_x0 [expr {$gd_x1 - 3.0}]
-lassign [unit_array m2 rb_core_m2u $db_cols $db_rows $db_x0 $db_y0 $gd_x0 \
-    [expr {$db_x0 - [pitch_x m2]/2}] [expr {$db_x0 + ($db_cols-0.5)*[pitch_x m2]}]] db_xs db_ys
-foreach x $db_xs {
-    m3_strap m2 $x -1 [expr {[lindex $db_ys 0] + 0.3}] [expr {$cd_y - $mim_side/2.0 + 1.0}]
-    m3_strap m2 $x 1 1.0 [expr {[lindex $db_ys end] + [pitch_y m2]/2 + 0.4}]
-    foreach y $db_ys {
-        band_via m2 $x -1 $y drain
-        band_via m2 $x 1 $y source
-        ring_via m2 $x 1 $y
-    }
-}
-fill_box metal3 $gd_x0 [expr {[lindex $db_ys 0] - [geo m2 hw] - 0.46}] $gd_x1 \
-    [expr {[lindex $db_ys end] + [geo m2 hw] + 0.46}]
-foreach y $db_ys {
-    fill_box via2 [expr {$gd_x0+0.1}] [expr {$y+[geo m2 hw]-[geo m2 gate_m2]+0.08}] [expr {$gd_x1-0.1}] [expr {$y+[geo m2 hw]+0.38}]
-    fill_box via2 [expr {$gd_x0+0.1}] [expr {$y-[geo m2 hw]-0.38}] [expr {$gd_x1-0.1}] [expr {$y-[geo m2 hw]+[geo m2 gate_m2]-0.08}]
-}
+lassign [switch_array m2 rb_core_m2u $db_cols $db_rows $db_x0 $db_y0 $gd_x0 $gd_x1 \
+    [expr {$cd_y - $mim_side/2.0 + 1.0}]] db_xs db_ys
 
 # VSS BUS
 set right [expr {$db_x0 + ($db_cols - 0.5)*[pitch_x m2] + 2.0}]
