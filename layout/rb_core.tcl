@@ -21,10 +21,10 @@ set m1_gen {w 10 l 0.15 nf 5 viagb 90 viagt 90 viagl 90 viagr 90}
 set m2_gen {w 20 l 0.5 nf 5 gate_to_diffcont 0.33 diff_extension 0.475 viagb 90 viagt 90 viagl 90 viagr 90}
 dict set unit m1 [dict create hw 5.0 strips {-1.2 -0.72 -0.24 0.24 0.72 1.2} \
     pad_top 0.625 pad_bot 1.105 gate_m2 1.0 ring 5.785 ring_x 1.45 tap_x 1.855 tap_y 5.87 \
-    band_x 1.55 strap_in 0.2 strap_out 1.85]
+    band_x 1.55 strap_in 0.2 strap_out 1.85 finger 0]
 dict set unit m2 [dict create hw 10.0 strips {-2.9 -1.74 -0.58 0.58 1.74 2.9} \
     pad_top 2.55 pad_bot 2.55 gate_m2 0.2 ring 10.965 ring_x 3.05 tap_x 3.715 tap_y 11.11 \
-    band_x 3.4 strap_in 0.3 strap_out 3.6]
+    band_x 3.4 strap_in 0.3 strap_out 3.6 finger 0.5]
 set unit_space 0.5              ;# between tap rings of neighbouring units
 
 proc geo {kind key} {dict get $::unit $kind $key}
@@ -72,19 +72,30 @@ proc unit_cell {name kind draw params} {
     }
 
     # drain band above the middle, source band below
+    set fw [expr {[geo $kind finger]/2}]
     set i 0
     foreach x [geo $kind strips] {
         if {$i % 2 == 0} {
             fill_box metal1 [expr {$x-0.13}] 0.34 [expr {$x+0.13}] [expr {$band_top-0.04}]
             fill_box via1 [expr {$x-0.13}] 0.4 [expr {$x+0.13}] [expr {$band_top-0.1}]
+            if {$fw > 0} {fill_box metal2 [expr {$x-$fw}] 0.3 [expr {$x+$fw}] $band_top}
         } else {
             fill_box metal1 [expr {$x-0.13}] [expr {0.04-$band_top}] [expr {$x+0.13}] -0.34
             fill_box via1 [expr {$x-0.13}] [expr {0.1-$band_top}] [expr {$x+0.13}] -0.4
+            if {$fw > 0} {fill_box metal2 [expr {$x-$fw}] -$band_top [expr {$x+$fw}] -0.3}
         }
         incr i
     }
-    fill_box metal2 -$bx 0.3 $bx $band_top
-    fill_box metal2 -$bx -$band_top $bx -0.3
+    # M2's bands are slotted: a metal-2 finger on each strip, joined by a bar at the outer end.
+    # A whole band over the other net's metal-1 strips gave 15 fF drain to source a unit, against 9 fF.
+    if {$fw > 0} {
+        set strips [geo $kind strips]
+        fill_box metal2 [expr {[lindex $strips 0]-$fw}] [expr {$band_top-0.6}] [expr {[lindex $strips end-1]+$fw}] $band_top
+        fill_box metal2 [expr {[lindex $strips 1]-$fw}] -$band_top [expr {[lindex $strips end]+$fw}] [expr {0.6-$band_top}]
+    } else {
+        fill_box metal2 -$bx 0.3 $bx $band_top
+        fill_box metal2 -$bx -$band_top $bx -0.3
+    }
 
     # tap ring to metal 2, top and bottom
     set rx [geo $kind ring_x]
@@ -139,15 +150,34 @@ proc strap {kind layer x side y0 y1} {
     fill_box $layer [expr {min($a,$b)}] $y0 [expr {max($a,$b)}] $y1
 }
 
+# Vias from a unit's band up to the strap above it. Where the band is slotted, via2 and via3 sit on
+# the fingers only, and metal 3 stays off the other net's strips.
 proc band_via {kind x side yc band {layer via2}} {
     set hw [geo $kind hw]
     set top [expr {$hw - [geo $kind gate_m2] - 0.3}]
     set a [expr {$x + $side*([geo $kind strap_in] + 0.1)}]
     set b [expr {$x + $side*(min([geo $kind strap_out], [geo $kind band_x]) - 0.1)}]
-    if {$band eq "drain"} {
-        fill_box $layer [expr {min($a,$b)}] [expr {$yc+0.4}] [expr {max($a,$b)}] [expr {$yc+$top-0.1}]
-    } else {
-        fill_box $layer [expr {min($a,$b)}] [expr {$yc-$top+0.1}] [expr {max($a,$b)}] [expr {$yc-0.4}]
+    set lo [expr {min($a,$b)}]
+    set hi [expr {max($a,$b)}]
+    set spans [list $lo $hi]
+    set fw [expr {[geo $kind finger]/2}]
+    if {$fw > 0 && $layer in {via2 via3}} {
+        set spans {}
+        set parity [expr {$band eq "drain" ? 0 : 1}]
+        set i 0
+        foreach s [geo $kind strips] {
+            set f0 [expr {max($x+$s-$fw, $lo)}]
+            set f1 [expr {min($x+$s+$fw, $hi)}]
+            if {$i % 2 == $parity && $f1 - $f0 >= 0.32} {lappend spans $f0 $f1}
+            incr i
+        }
+    }
+    foreach {f0 f1} $spans {
+        if {$band eq "drain"} {
+            fill_box $layer $f0 [expr {$yc+0.4}] $f1 [expr {$yc+$top-0.1}]
+        } else {
+            fill_box $layer $f0 [expr {$yc-$top+0.1}] $f1 [expr {$yc-0.4}]
+        }
     }
 }
 
@@ -160,13 +190,22 @@ proc ring_via {kind x side yc} {
     }
 }
 
+# Metal-3 gate strip left of an array, with via2 onto every row's gate bars.
+proc gate_strip {kind x0 x1 ys} {
+    set hw [geo $kind hw]
+    set gm [geo $kind gate_m2]
+    fill_box metal3 $x0 [expr {[lindex $ys 0] - $hw - 0.46}] $x1 [expr {[lindex $ys end] + $hw + 0.46}]
+    foreach y $ys {
+        fill_box via2 [expr {$x0+0.1}] [expr {$y+$hw-$gm+0.1}] [expr {$x1-0.1}] [expr {$y+$hw+0.36}]
+        fill_box via2 [expr {$x0+0.1}] [expr {$y-$hw-0.36}] [expr {$x1-0.1}] [expr {$y-$hw+$gm-0.1}]
+    }
+}
+
 # Array whose sources go to the vss bus and whose drains run up on metal 3 to drain_top, with its
 # gate strip on metal 3 from gate_x0 to gate_x1. Used for M1 and for the drain-bank switch.
 proc switch_array {kind cell cols rows x0 y0 gate_x0 gate_x1 drain_top} {
     set px [pitch_x $kind]
     set py [pitch_y $kind]
-    set hw [geo $kind hw]
-    set gm [geo $kind gate_m2]
     lassign [unit_array $kind $cell $cols $rows $x0 $y0 $gate_x0 \
         [expr {$x0 - $px/2}] [expr {$x0 + ($cols - 0.5)*$px}]] xs ys
     set ring_hi [expr {[lindex $ys end] + $py/2 + 0.4}]
@@ -180,12 +219,7 @@ proc switch_array {kind cell cols rows x0 y0 gate_x0 gate_x1 drain_top} {
         }
     }
 
-    # gate strip
-    fill_box metal3 $gate_x0 [expr {[lindex $ys 0] - $hw - 0.46}] $gate_x1 [expr {[lindex $ys end] + $hw + 0.46}]
-    foreach y $ys {
-        fill_box via2 [expr {$gate_x0+0.1}] [expr {$y+$hw-$gm+0.1}] [expr {$gate_x1-0.1}] [expr {$y+$hw+0.36}]
-        fill_box via2 [expr {$gate_x0+0.1}] [expr {$y-$hw-0.36}] [expr {$gate_x1-0.1}] [expr {$y-$hw+$gm-0.1}]
-    }
+    gate_strip $kind $gate_x0 $gate_x1 $ys
     return [list $xs $ys]
 }
 
@@ -207,9 +241,9 @@ set gate_x0 -4.0
 set gate_x1 -1.0
 
 # M2, CASCODE
-# Drain straps run on metal 5 over the drain half of each column and mid straps on metal 4 over the
-# source half, so that no strap lies over the other net's band or strap. With both on metal 3 the
-# straps crossed every unit's opposite band and gave most of the drain-mid coupling outside the units.
+# Drain straps are on metal 5 and mid straps on metal 4, side by side, so that neither lies over the
+# other net's strap or band. With both on metal 3 across the opposite bands, about 0.9 pF of the
+# drain-mid coupling lay outside the units.
 set vss_m2_x0 [expr {$w2 + 0.6}]
 set vss_m2_x1 [expr {$w2 + 3.9}]
 lassign [unit_array m2 rb_core_m2u $m2_cols $m2_rows [expr {[pitch_x m2]/2}] $m2_y0 \
@@ -219,29 +253,27 @@ set s_hi [expr {[lindex $m2_ys end] - 0.3}]
 set top_lo [expr {$m2_top + 0.5}]
 set top_hi [expr {$m2_top + 4.0}]
 set band_top [expr {[geo m2 hw] - [geo m2 gate_m2] - 0.3}]
+set v4_lo [expr {0.3 - [geo m2 strap_out]}]        ;# metal 5 encloses via4 by 0.12 or more
+set v4_hi [expr {-0.2 - [geo m2 strap_in]}]
 foreach x $m2_xs {
     strap m2 metal5 $x -1 $d_lo $top_hi
     strap m2 metal4 $x 1 $mid_bot $s_hi
     foreach y $m2_ys {
         band_via m2 $x -1 $y drain
         band_via m2 $x -1 $y drain via3
-        fill_box via4 [expr {$x-3.3}] [expr {$y+0.5}] [expr {$x-0.5}] [expr {$y+$band_top-0.2}]
+        band_via m2 $x -1 $y drain metal4
+        fill_box via4 [expr {$x+$v4_lo}] [expr {$y+0.5}] [expr {$x+$v4_hi}] [expr {$y+$band_top-0.2}]
         band_via m2 $x 1 $y source
         band_via m2 $x 1 $y source via3
     }
-    fill_box via4 [expr {$x-3.3}] [expr {$top_lo+0.3}] [expr {$x-0.5}] [expr {$top_hi-0.3}]
+    fill_box via4 [expr {$x+$v4_lo}] [expr {$top_lo+0.3}] [expr {$x+$v4_hi}] [expr {$top_hi-0.3}]
 }
 fill_box metal4 0 $top_lo [expr {$w2 + 5.0}] $top_hi
 fill_box metal3 $vss_m2_x0 1.0 $vss_m2_x1 [expr {[lindex $m2_ys end] + [pitch_y m2]/2 + 0.4}]
 foreach y $m2_ys {
     ring_via m2 [expr {$vss_m2_x0 - [geo m2 strap_in]}] 1 $y
 }
-fill_box metal3 $gate_x0 [expr {[lindex $m2_ys 0] - [geo m2 hw] - 0.46}] $gate_x1 \
-    [expr {[lindex $m2_ys end] + [geo m2 hw] + 0.46}]
-foreach y $m2_ys {
-    fill_box via2 [expr {$gate_x0+0.1}] [expr {$y+[geo m2 hw]-[geo m2 gate_m2]+0.08}] [expr {$gate_x1-0.1}] [expr {$y+[geo m2 hw]+0.38}]
-    fill_box via2 [expr {$gate_x0+0.1}] [expr {$y-[geo m2 hw]-0.38}] [expr {$gate_x1-0.1}] [expr {$y-[geo m2 hw]+[geo m2 gate_m2]-0.08}]
-}
+gate_strip m2 $gate_x0 $gate_x1 $m2_ys
 
 # M1, SWITCH
 set m1_x0 [expr {($w2 - $w1)/2 + [pitch_x m1]/2}]
