@@ -302,6 +302,7 @@ set cd_half [expr {$mim_side/2.0 - 0.195}]
 put_cell rb_core_mim $cd1_x $cd_y
 put_cell rb_core_mim $cd2_x $cd_y
 
+# drain to cd1's top plate and up to the drain bus
 fill_box metal4 [expr {$w2 + 0.1}] [expr {$cd_y-$cd_half}] [expr {$cd1_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
 fill_box metal4 [expr {$w2 + 0.1}] [expr {$cd_y+$cd_half-1.0}] [expr {$w2 + 5.0}] $top_hi
 fill_box metal4 [expr {$cd1_x + $mim_side/2.0 + 0.43}] [expr {$cd_y-$cd_half}] [expr {$cd2_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
