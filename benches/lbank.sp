@@ -98,7 +98,8 @@ else
   let vm3 = vecmax(abs(v(xl.n2) - v(xl.t)))
   let vm4 = vecmax(abs(v(xl.dnw1)))
   let vm5 = vecmax(abs(v(xl.dnw2)))
-  let vmim = max(max(max(vm1, vm2), max(vm3, vm4)), vm5)
+  let vm6 = vecmax(abs(v(xl.vhi)))
+  let vmim = max(max(max(vm1, vm2), max(vm3, vm4)), max(vm5, vm6))
   echo "vmim_max_v = $&vmim"
 
 * SWITCH OXIDE

@@ -64,6 +64,7 @@ rload rf 0 50
 .save v(xtop.gsw) v(xtop.vcas) v(xtop.gd) v(xtop.xcore.mid) v(xtop.xcore.db) v(xtop.xcore.dbm)
 .save v(xtop.xlb.t) v(xtop.xlb.m) v(xtop.xlb.g1) v(xtop.xlb.g2) v(xtop.xlb.n1) v(xtop.xlb.n2)
 .save v(xtop.xlb.pw1) v(xtop.xlb.pw2) v(xtop.xlb.dnw1) v(xtop.xlb.dnw2)
+.save v(xtop.xlb.vhi)
 
 .options method=gear reltol=1e-4
 .tran 0.5p {tstop} 0 1p
@@ -91,6 +92,8 @@ let st_pwdn_j1t = v(xtop.xlb.pw1) - v(xtop.xlb.t)
 let st_pwdn_j1m = v(xtop.xlb.pw1) - v(xtop.xlb.m)
 let st_pwdn_j2m = v(xtop.xlb.pw2) - v(xtop.xlb.m)
 let st_pwdn_j2b = v(xtop.xlb.pw2) - v(x)
+let st_pwdn_s1 = -v(xtop.xlb.dnw1)
+let st_pwdn_s2 = -v(xtop.xlb.dnw2)
 let st_mim_cd1 = abs(v(drain) - v(xtop.xcore.dbm))
 let st_mim_cd2 = abs(v(xtop.xcore.dbm) - v(xtop.xcore.db))
 let st_mim_bias = abs(v(xtop.vcas))
@@ -99,6 +102,7 @@ let st_mim_lb2 = abs(v(xtop.xlb.n1) - v(xtop.xlb.n2))
 let st_mim_lb3 = abs(v(xtop.xlb.n2) - v(xtop.xlb.t))
 let st_mim_dn1 = abs(v(xtop.xlb.dnw1))
 let st_mim_dn2 = abs(v(xtop.xlb.dnw2))
+let st_mim_hi = abs(v(xtop.xlb.vhi))
 
 * WHOLE-RUN MAXIMA
 let worst = 0
@@ -123,14 +127,14 @@ foreach vec st_lbvgs_1t st_lbvgs_1m st_lbvgs_2m st_lbvgs_2b
 end
 echo lbank_vgs_max_v = $&worst
 let worst = -10
-foreach vec st_pwdn_1 st_pwdn_2 st_pwdn_j1t st_pwdn_j1m st_pwdn_j2m st_pwdn_j2b
+foreach vec st_pwdn_1 st_pwdn_2 st_pwdn_j1t st_pwdn_j1m st_pwdn_j2m st_pwdn_j2b st_pwdn_s1 st_pwdn_s2
   meas tran mx max $vec
   echo max_$vec = $&mx
   let worst = max(worst, mx)
 end
 echo pw_fwd_max_v = $&worst
 let worst = 0
-foreach vec st_mim_cd1 st_mim_cd2 st_mim_bias st_mim_lb1 st_mim_lb2 st_mim_lb3 st_mim_dn1 st_mim_dn2
+foreach vec st_mim_cd1 st_mim_cd2 st_mim_bias st_mim_lb1 st_mim_lb2 st_mim_lb3 st_mim_dn1 st_mim_dn2 st_mim_hi
   meas tran mx max $vec
   echo max_$vec = $&mx
   let worst = max(worst, mx)

@@ -1,6 +1,15 @@
 source [file join [file dirname [info script]] session.tcl]
+set trials {}
+while {[lindex $argv 0] eq "-with"} {
+    if {![regexp {^(\w+)=(.+)$} [lindex $argv 1] -> block path] || ![file exists $path]} {
+        puts stderr "grid: -with wants BLOCK=FILE of an existing file, not '[lindex $argv 1]'"
+        exit 2
+    }
+    dict set trials $block [file normalize $path]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 5} {
-    puts stderr "usage: tclsh sweep/grid.tcl CORNER BAND JOBS NAME {PARAM {VALUES}} ..."
+    puts stderr "usage: tclsh sweep/grid.tcl ?-with BLOCK=FILE ...? CORNER BAND JOBS NAME {PARAM {VALUES}} ..."
     exit 2
 }
 
@@ -9,7 +18,7 @@ lassign $argv corner band jobs name
 # EXTRACTED CORE
 set core [file join $session::root build extracted rb_core.spice]
 if {![file exists $core]} { puts stderr "grid: no $core; run signoff extract signoff/rb_core.toml rb_core"; exit 1 }
-set session::override [dict create rb_core $core]
+set session::override [dict merge [dict create rb_core $core] $trials]
 
 # POINTS
 set points {{}}

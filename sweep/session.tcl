@@ -2,7 +2,7 @@ namespace eval session {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable blocks {rb_driver rb_core rb_bias rb_lbank rb_bankdrv}
     variable carrier {0 2.4e9 1 1.95e9}
-    variable override {}                 ;# block to file, for trials
+    variable override {}                 ;# block or spice/ file to a trial file
 }
 
 # CORNERS
@@ -58,6 +58,7 @@ proc session::header {c} {
 # pa.sp's circuit and its vector lines
 proc session::bench {} {
     variable root
+    variable override
     set f [open [file join $root benches pa.sp]]
     set lines [split [read $f] \n]
     close $f
@@ -69,6 +70,9 @@ proc session::bench {} {
         if {$where eq "circuit"} {
             if {[string match .end $line]} continue
             regsub {^\.include \.\./} $line ".include $root/" line
+            if {[regexp {^\.include .*/spice/(\w+)\.spice$} $line -> name] && [dict exists $override $name]} {
+                set line ".include [dict get $override $name]"
+            }
             lappend circuit $line
         } elseif {[regexp {^(let |\*)} $line]} {
             lappend vectors $line

@@ -107,8 +107,12 @@ are in the history.
     from that line and reads every figure from the run's own log.
 21. **benches/lbank.sp no longer fits rb_lbank.** The bank was moved across C0, from the drain to x,
     with its ports renamed (a, b) and its inner node a renamed t. The bench still drives x-o and reads
-    xl.a and o, so every crossing run of it stopped with ngspice errors (runs/crossings.txt). Fix: none
-    yet. The bench must be rewritten for the new placement, with the drain's swing on a.
+    xl.a and o, so every crossing run of it stopped with ngspice errors (runs/crossings.txt). Fix:
+    benches/lbank.sp drives a from ground at VPA plus the fundamentals of x and of the C0 voltage, and
+    b (x) through 1 nF with its DC left to the block, both under a 4-period ramp so that the operating
+    point keeps the block's own DC. Amplitudes and phase are bench pa's at tt (schematic): 5.5 V across
+    C0 and x 6.1 V leading by 164 degrees in band 0, 3.35 V and 4.0 V at 159 degrees in band 1. At tt
+    the bench's stresses agree with bench pa's within 0.1 V.
 22. **Whole-circuit runs stop in their first nanoseconds** with "timestep too small" (bench robust and
     bench pa): band 1 at tt and ss_cold at 3.6-4.1 ns, both bands at ff_cold_lowdrv at 3.0 and 5.0 ns
     (runs/robust.txt). The node named changes from run to run (inside rb_driver or rb_bankdrv). A
@@ -154,5 +158,34 @@ are in the history.
     on x, which swings about +-4.4 V there; the p-wells follow to -3.8 V and the deep n-wells dip below
     0 V. Removing the well junctions (a diagnosis, not a design) let the run finish; a 20-ohm series
     resistance in the well junctions let ss_cold band 1 finish but moved tt band 0 by 0.36 dB and still
-    stopped ff_cold_lowdrv band 0, so it was not kept. The next tries: bias the deep n-wells from a
-    higher level, or move the switches to the middle of the MIM stack, where the swing is smaller.
+    stopped ff_cold_lowdrv band 0, so it was not kept.
+    Saving every node up to the stop at ff_cold_lowdrv in band 0 showed x at -4.9 to +7.9 V, pw2 at
+    -4.2 V and the deep n-well at -0.32 V, with the stop at x's negative peak. With either of the two
+    well junctions removed the run finished, and so it did with the deep n-wells fed from an ideal
+    2.5 or 3.0 V. No fixed level from VDRV can serve: the deep n-well must stay above the p-well's
+    positive peak and above the substrate at its own negative peak, which needs about 3 V.
+    Fix: the deep n-wells are fed through 10k from vhi, a peak detector on the drain (a 2 x 2 um
+    pd2nw diode into 0.8 pF, held at VDRV by 200k in power-down), which sits at 2.7-4.2 V while the
+    amplifier runs. Every corner of bench pa now runs to the end in both bands (runs/corners.txt). Two variants stopped again and were dropped: the deep-n-well MIM as two MIMs in series
+    (to keep it under 5 V) and no MIM at all with a larger deep n-well. The MIM is 14 um, which keeps
+    the wells under 4.92 V at ff_hot in band 1 (the MIMs are rated 5 V).
+29. **The load bank's terminal junctions touch forward at x's negative peak.** In bench pa at tt the
+    p-well pw2 stands 0.61 V over x in band 0 and 0.55 V in band 1, and bench lbank at the crossings
+    gives 0.56-0.76 V in band 0 (bound 0.5 V). The p-wells float behind 200k and follow x only through
+    their junction capacitances, so they self-bias negative by rectifying on the terminal junctions at
+    x's lowest point. The average current is that of the 200k (a few uA), but the peaks come during the
+    first periods of every burst, while the p-wells charge. Fix: none yet. The deep n-well supply of
+    entry 28 does not change it.
+
+## Layout, revision 2
+
+30. **The drain link opened.** The metal-4 mid strap of the last column ended 0.365 um from the drain
+    link, under the 0.4 um wide-metal spacing (met4.5b). Moving the link 0.1 um to the right cut it off
+    from the drain bus, and the extraction showed it as a net of its own. Fix: the metal-4 drain bus
+    runs on over the link.
+31. **Whole metal-2 bands coupled drain to mid.** Each M2 unit's metal-2 band covered the other net's
+    metal-1 strips, giving 15 fF of drain-to-source coupling a unit, and the drain and mid straps lay
+    over each other. The extraction had 2.31 pF between drain and mid. Fix: slotted bands (9 fF a
+    unit), drain straps on metal 5 over the drain half of each column and mid straps on metal 4 over
+    the source half: 1.30 pF (signoff run signoff/rb_core.toml --only drawn). About 0.72 pF of it is
+    the generator's own strip coupling inside the 96 units, which this layout cannot remove.
