@@ -6,6 +6,8 @@
 #   make unit    the measurement's tcltest tests
 #   make sweep   the A/B sweep of both bands (runs/ab_sweep_*.csv) and its pick (spice/rb_banks.spice)
 #   make iv      DC Id-Vd, drain capacitance and mA per pF of rb_core at every corner -> runs/iv.txt
+#   make iv-drawn  the same on the drawn core's extraction -> runs/iv_drawn.txt
+#   make bound   band 0 with an ideal switch of the drawn core's on-resistance at every corner -> runs/bound.txt
 #   make crossings  each block's shortest bench at the crossings of the ranges -> runs/crossings.txt
 #   make robust  whole circuit through a stuck carrier, a band change and a power-down -> runs/robust.txt
 #   make layout  rb_core's GDS from layout/rb_core.tcl (build/layout/rb_core.gds); make layout-png its picture
@@ -17,7 +19,7 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CONFIG := signoff/rose_band.toml
 
-.PHONY: sim test unit sweep iv crossings robust clean
+.PHONY: sim test unit sweep iv iv-drawn bound crossings robust clean
 
 # signoff sim exits 1 when a row is missed: that is a result (the table, signoff/pending); a run that
 # gave no value, or any other exit, fails the target.
@@ -47,6 +49,22 @@ iv:
 	  out=$$($(SIGNOFF) sim benches/blocks.toml iv --corner $$c) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -n 1; \
 	done | tee runs/iv.txt
+
+iv-drawn: layout
+	@set -o pipefail; for c in tt ss_hot ss_cold ff_hot ff_cold_lowdrv; do \
+	  out=$$($(SIGNOFF) sim benches/drawn.toml iv --corner $$c --out build/drawn/iv_$$c) || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | head -n 1; \
+	done | tee runs/iv_drawn.txt
+
+# each corner's switch takes that corner's ron_ohm from runs/iv_drawn.txt
+bound: layout
+	@set -o pipefail; for c in tt ss_hot ss_cold ff_hot ff_cold_lowdrv; do \
+	  ron=$$(sed -n "s/^iv $$c:.* ron_ohm=\([0-9.]*\),.*/\1/p" runs/iv_drawn.txt); \
+	  [ -n "$$ron" ] || { echo "make bound: no ron_ohm for $$c in runs/iv_drawn.txt" >&2; exit 1; }; \
+	  out=$$($(SIGNOFF) sim benches/drawn.toml bound --corner $$c --at band=0 --at ron=$$ron --out build/drawn/bound_$$c) \
+	    || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | head -n 1; \
+	done | tee runs/bound.txt
 
 # Recorded runs, never in CI: a block that misses is a result in the record; a run with no figures, or
 # (robust) a stress limit passed, fails the target.

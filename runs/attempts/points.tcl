@@ -1,0 +1,43 @@
+# Bench pa at a list of named points with the extracted core, every figure of meas/pa_post.tcl printed.
+# tclsh runs/attempts/points.tcl CORNER BAND JOBS NAME [-block NAME FILE]... TAG {PARAM VALUE ...} ...
+source [file join [file dirname [info script]] .. .. sweep session.tcl]
+
+set args $argv
+if {[llength $args] < 6} {
+    puts stderr "usage: tclsh runs/attempts/points.tcl CORNER BAND JOBS NAME \[-block NAME FILE\]... TAG {PARAM VALUE ...} ..."
+    exit 2
+}
+lassign $args corner band jobs name
+set args [lrange $args 4 end]
+
+# BLOCK FILES
+set core [file join $session::root build extracted rb_core.spice]
+if {![file exists $core]} { puts stderr "points: no $core; run signoff extract signoff/rb_core.toml rb_core"; exit 1 }
+set session::override [dict create rb_core $core]
+while {[lindex $args 0] eq "-block"} {
+    lassign $args - block path
+    set path [file normalize $path]
+    if {![file exists $path]} { puts stderr "points: no $path"; exit 1 }
+    dict set session::override $block $path
+    set args [lrange $args 3 end]
+}
+
+# POINTS
+if {[llength $args] % 2} { puts stderr "points: each point is a tag and a parameter list"; exit 2 }
+set list {}
+foreach {tag params} $args { lappend list [list $tag $params] }
+puts "# $corner band $band, blocks: [dict keys $session::override] from [dict values $session::override]"
+set res [session::run [file join $session::root build points $name] $corner $band $list $jobs]
+
+set failed 0
+foreach p $list {
+    lassign $p tag params
+    lassign [dict get $res $tag] status figs
+    if {$status ne "ok"} {
+        puts "$tag {$params}: FAILED [string range $figs 0 200]"
+        incr failed
+        continue
+    }
+    puts "$tag {$params}: [join [lmap {k v} $figs {format %s=%.4g $k $v}] {, }]"
+}
+exit [expr {$failed ? 1 : 0}]

@@ -156,3 +156,18 @@ are in the history.
     resistance in the well junctions let ss_cold band 1 finish but moved tt band 0 by 0.36 dB and still
     stopped ff_cold_lowdrv band 0, so it was not kept. The next tries: bias the deep n-wells from a
     higher level, or move the switches to the middle of the MIM stack, where the swing is smaller.
+
+## Turn-on share (doc/analysis.md, runs/attempts/)
+
+29. **Bench bound stopped with the ideal switch.** A switch of 1.1 ohm at full strength from the first
+    cycle charged the small choke to 0.53 A and rang x to +7.9/-4.9 V within 2 ns, and the load bank's
+    floating wells stopped the run with "timestep too small" (at 3.1 ns, then 4.4 ns with a 3-ns soft
+    start). ngspice's sw model stopped the same way. Fix: the switch is a conductance ramped over the
+    gsw edges and over its first 3 ns, and in band 0 the load bank is replaced by its off state (0.25 pF
+    across C0, 50k from x to VDRV). The bound is therefore that of band 0 only.
+30. **A driver with a shorter on time stopped switching at the ss corners.** The trial of attempt B cut
+    inv1n's pfet to 12 um and doubled inv2's nfet, which gave 45% duty at tt and a turn-on at 13.5% of
+    the peak, but at ss_hot and ss_cold gsw no longer rose through 0.4 V: the small pfet cannot lift n2n,
+    now loaded by two rows, within the half period at 1.62 V. Fix: none kept (spice/rb_driver.spice is
+    unchanged). A 15-um pfet switches at the ss corners but gives 49% duty at tt, so a duty set by the
+    strength of one device does not hold over the corners.
