@@ -166,7 +166,8 @@ are in the history.
     positive peak and above the substrate at its own negative peak, which needs about 3 V.
     Fix: the deep n-wells are fed through 10k from vhi, a peak detector on the drain (a 2 x 2 um
     pd2nw diode into 0.8 pF, held at VDRV by 200k in power-down), which sits at 2.7-4.2 V while the
-    amplifier runs. Every corner of bench pa now runs to the end in both bands (runs/corners.txt). Two variants stopped again and were dropped: the deep-n-well MIM as two MIMs in series
+    amplifier runs. Every corner of bench pa now runs to the end in both bands (runs/corners.txt).
+    Two variants stopped again and were dropped: the deep-n-well MIM as two MIMs in series
     (to keep it under 5 V) and no MIM at all with a larger deep n-well. The MIM is 14 um, which keeps
     the wells under 4.92 V at ff_hot in band 1 (the MIMs are rated 5 V).
 29. **The load bank's terminal junctions touch forward at x's negative peak.** In bench pa at tt the
@@ -189,3 +190,18 @@ are in the history.
     unit), drain straps on metal 5 over the drain half of each column and mid straps on metal 4 over
     the source half: 1.30 pF (signoff run signoff/rb_core.toml --only drawn). About 0.72 pF of it is
     the generator's own strip coupling inside the 96 units, which this layout cannot remove.
+
+## Turn-on share (doc/analysis.md, runs/attempts/)
+
+32. **Bench bound stopped with the ideal switch.** A switch of 1.1 ohm at full strength from the first
+    cycle charged the small choke to 0.53 A and rang x to +7.9/-4.9 V within 2 ns, and the load bank's
+    floating wells stopped the run with "timestep too small" (at 3.1 ns, then 4.4 ns with a 3-ns soft
+    start). ngspice's sw model stopped the same way. Fix: the switch is a conductance ramped over the
+    gsw edges and over its first 3 ns, and in band 0 the load bank is replaced by its off state (0.25 pF
+    across C0, 50k from x to VDRV). The bound is therefore that of band 0 only.
+33. **A driver with a shorter on time stopped switching at the ss corners.** The trial of attempt B cut
+    inv1n's pfet to 12 um and doubled inv2's nfet, which gave 45% duty at tt and a turn-on at 13.5% of
+    the peak, but at ss_hot and ss_cold gsw no longer rose through 0.4 V: the small pfet cannot lift n2n,
+    now loaded by two rows, within the half period at 1.62 V. Fix: none kept (spice/rb_driver.spice is
+    unchanged). A 15-um pfet switches at the ss corners but gives 49% duty at tt, so a duty set by the
+    strength of one device does not hold over the corners.
