@@ -26,11 +26,10 @@ xnet vpa drain x o rf 0 rb_network fb={fc}
 rload rf 0 50
 
 * LOADED Q
-* w*L0 over the series resistance at o (the match with Lm's loss) plus L0's own
+* w*L0 over the series resistance at o (the match with its L's loss) plus L0's own
 .param wc = {2*3.14159265*fc}
-.param rlmq = {wc*rb_lm/20}
-.param xlmq = {wc*rb_lm}
-.param rpar = {50*((rlmq*(50+rlmq)+xlmq*xlmq)/((50+rlmq)*(50+rlmq)+xlmq*xlmq))}
+.param kcm = {wc*rb_cms*50}
+.param rpar = {wc*rb_lms/20 + 50/(1 + kcm*kcm)}
 .meas tran ql_loaded param='wc*rb_l0/(rpar+wc*rb_l0/20)'
 
 .options method=gear reltol=1e-4

@@ -1,5 +1,6 @@
-* spice/rb_banks.spice: picked by hand from runs/retrim_extracted.txt (tt, extracted core): band 0 the
-* most efficient point with 16.5 dBm or more; band 1 the one load-bank point over 15.5 dBm that ran
+* spice/rb_banks.spice: picked by hand from the grids of runs/attempts/band1_network (tt and ss_hot,
+* extracted core, low-pass match): band 0 C0 0.9 pF, the most efficient point over 16 dBm at tt that
+* ran; band 1 the load-bank side with the best efficiency over 16 dBm at tt
 .param rb_h = 8
-.param rb_c0 = 0.95p
-.param lb_c_w = 40
+.param rb_c0 = 0.9p
+.param lb_c_w = 28

@@ -151,7 +151,7 @@ are in the history.
     to 12 units of 25.8 um (duty 48.2-52.3% at tt, ss_cold, ss_hot, ff_hot, 49.4% at ff_cold_lowdrv;
     benches/driver.sp through benches/blocks.toml). Trials of 10, 15 and 20 units and of a second nfet
     row gave spreads of 45.6-56.0%.
-28. **The whole circuit stops with "timestep too small" in band 1 and at the cold corners (not fixed).**
+28. **The whole circuit stopped with "timestep too small" in band 1 and at the cold corners.**
     The node named moves (the driver's NAND nodes, rb_bankdrv, the load bank's p-well), but the stop
     comes at the same instant whatever the integration options: rshunt, gmin, abstol, trap and a
     changed NAND all stopped at 3.60 ns at ss_cold in band 1. With the switches on, the whole bank rides
