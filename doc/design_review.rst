@@ -68,7 +68,7 @@ First review
        still settles.
      - serious
      - The controller waits 5 x the slowest settling, counted in clocks. Departure: the load-bank gates
-       sit behind 10 kohm (R*Cg 0.1-0.25 us, settling about 1.5 us in benches/lbank.sp), not 5-20 ns:
+       sit behind 10 kohm (R*Cg 0.1-0.25 us, gates settled in 174-255 ns and terminals in 716-822 ns at tt in benches/lbank.sp), not 5-20 ns:
        1 kohm cost about 4.5 mW of RF loss in the gate resistors; the wait is set to match.
      - logic bench (rb_ctrl) and ``make robust`` band change: not built yet
      - no (pending)
@@ -234,8 +234,8 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - The x pad and rb_lbank's inner nodes and wells sat on the 9-V node between L0 and C0 and divided
        the match's 10 ohm down to 5.7 ohm, so L0 lost 37% of its input.
      - serious
-     - C0 and rb_lbank (MIMs toward the drain, switches toward x) now sit ahead of L0; match to 7 ohm;
-       L0 3.36 nH for a loaded Q of 5 with Lm's loss counted.
+     - C0 and rb_lbank (MIMs toward the drain, switches toward x) now sit ahead of L0; match to 7 ohm
+       (low-pass since B11); L0 3.49 nH, a loaded Q of 4.9 with the match's loss counted.
      - rows eff_overall, pout_typ of bench pa; figure ql_loaded
      - yes
    * - B2
@@ -243,9 +243,9 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
        class E; the turn-on share stays at 40-85%.
      - serious
      - M2 9600 um; the efficiency-first pick; von_ratio and von_mismatch listed.
-     - ``make iv``; runs/ab_sweep_2g4.csv (every point's von and |v_s*i_cs|); the analysis and three
-       attempts per row are not made yet
-     - partly (pending)
+     - ``make iv``, ``make iv-drawn``, ``make bound``; doc/analysis.md; runs/attempts/von_ratio_a-c and
+       von_mismatch_a-c
+     - yes (rows pending)
    * - B3
      - The driver took 35 mW at tt and about 30 mW at ss_hot.
      - serious
@@ -262,11 +262,11 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
    * - B5
      - Runs stop with "timestep too small" at ff_cold_lowdrv and ss_cold band 1.
      - serious
-     - Not mended. The stops follow the load bank's well junctions (removing them lets the run finish;
-       a 20-ohm well resistance in series let ss_cold band 1 finish but moved tt by 0.36 dB, so it is
-       no mend); doc/failures.md.
-     - every corner of bench pa and bench core
-     - no (pending)
+     - The deep n-wells of rb_lbank are fed from a peak detector on the drain (2.7-4.2 V while the
+       amplifier runs) instead of VDRV, so they stay above the p-wells and the substrate; no tolerance
+       was changed (doc/failures.md, 28).
+     - every corner of bench pa (runs/corners.txt) and bench core, CI's signoff run
+     - yes
    * - B6
      - x swings about 6 V with the bank between the drain and x; its well junctions can forward-bias;
        x had two bias definitions.
@@ -274,7 +274,8 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - x has one bias, the bank's own 50k from glb; pa prints each p-well over its terminals and its
        deep n-well (pw_dnw_max_v).
      - figures pw_dnw_max_v, lbank_vgs_max_v, rows vmim, vdg_thick
-     - yes (pw_dnw_max_v reaches 0.69 V at ss_cold: pending)
+     - partly: the well junctions are reverse-biased, but the terminal junctions touch 0.57-0.79 V
+       forward (doc/failures.md, 29; pending row crossings)
    * - B7
      - Test meas-9.1 bounded a run in seconds.
      - minor
@@ -286,7 +287,7 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - minor
      - spice/, benches/pa.sp, meas/ and tests/ rewritten in the house style.
      - read at review
-     - partly (benches/driver.sp, lbank.sp, iv.sp and sweep/ not yet)
+     - partly (the usage headers of benches/crossings.tcl and robust.tcl)
    * - B9
      - With rb_ctrl in bench pa the idle time would run at the RF step.
      - serious
@@ -302,9 +303,10 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
    * - B11
      - The high-pass match presents 5.45 - j7.0 ohm at 1.95 GHz, so band 1 loses more in the network.
      - serious
-     - The low-pass section, a band-switched match and a lower-loss bank are not tried yet.
-     - rows eff_overall, pout_min in band 1
-     - no (pending)
+     - The match is now a low-pass L-section with a DC block (9.9 - j5.8 ohm at 1.95 GHz): band 1 at tt
+       went from 15.3 dBm and 16% to 16.1 dBm and 28%. A larger on-state bank was tried and dropped.
+     - rows eff_overall, pout_min in band 1; runs/attempts/band1_network, eff_overall_b, eff_overall_c
+     - yes (ss_hot still pending)
    * - B12
      - Under a layout fault only labelled nets can be probed.
      - serious

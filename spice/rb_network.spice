@@ -11,7 +11,7 @@
 .param rb_cdc = 20p
 
 * RESONATOR
-* L0 for a loaded Q of 5 at 2.4 GHz with the losses of L0 and the match's L counted
+* L0 for a loaded Q of 4.9 at 2.4 GHz with the losses of L0 and the match's L counted (ql_loaded of bench pa)
 .param rb_l0 = 3.49n
 
 * CHOKE

@@ -2,16 +2,17 @@
 
 Rose Band is a dual-band (2.4 GHz / 1.95 GHz) class-E power amplifier, hard IP on SKY130 (sky130A), for
 the transmitter of a radio SoC. A tapered CMOS driver switches a cascoded switch (thin-oxide nfet_01v8
-under a thick-oxide nfet_g5v0d10v5 common-gate device) into a lumped choke, a series L0-C0 resonator and
-a high-pass L-match to 50 ohm. The technique: class E with the switch's own nonlinear junction
+under a thick-oxide nfet_g5v0d10v5 common-gate device) into a lumped choke, a series C0-L0 resonator and
+a low-pass L-match to 50 ohm. The technique: class E with the switch's own nonlinear junction
 capacitance Cj0/(1+v/Vbi)^m as most of the shunt capacitance, a finite DC-feed choke, and the ratios
 A = f0/f and B = C0/Cj0 found per band by a two-variable sweep that minimises v_s*i_cs at turn-on. One
 band pin switches MIM banks on the drain and across C0; a power-down pin holds the driver low.
 
-This is step 2 in progress: the revised operating point (C0 and the load bank ahead of L0, a 7-ohm
-match, M2 at 9600 um, a smaller driver) on transistors at every corner, with rb_core drawn in Magic and
-its extracted netlist in every bench. The ff_cold_lowdrv corner does not yet run to the end in ngspice,
-band 1 misses power and efficiency, and several rows are unmet: every such row and every part not built stands in `signoff/pending`.
+This is step 2 in progress: the revised operating point on transistors at every corner, with rb_core
+drawn in Magic and its extracted netlist in every bench. Every corner of bench pa now runs to the end in
+both bands. Pout at typical is met in both bands, and so is every stress row. Band 1 misses Pout at
+ss_hot, both bands miss overall efficiency at the slow corners, and the turn-on share is far over its
+limit in band 0. Every such row and every part not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -23,14 +24,17 @@ band 1 misses power and efficiency, and several rows are unmet: every such row a
                 stuck-high guard     | M2 g5v0d10v5 9600 um (vcas)|
                      ^ en            | drain bank: 2 MIM + switch +-- drain
  pd (en = NOT pd) ---+               +----------------------------+     |
- band ------> rb_bankdrv --gd--> drain bank switch                      = C0 0.95 pF || rb_lbank
-                          \--gl--> rb_lbank (3 MIMs toward the drain,   |  (x biased by the bank, 50k)
-                                   2 deep-n-well switches toward x)     x
- rb_bias: 64 res_high_po units, 63/64 VDRV + 100 pF MIM -> vcas         L0 3.36 nH (Q 20, loaded Q 5)
+ band ------> rb_bankdrv --gd--> drain bank switch                      = C0 0.9 pF || rb_lbank
+                          \--gl--> rb_lbank (3 MIMs toward the drain,   |  (x biased by the bank, 50k;
+                                   2 deep-n-well switches toward x,     |   deep n-wells from a peak
+                                   deep n-wells on a drain peak         |   detector on the drain)
+                                   detector)                            x
+ rb_bias: 64 res_high_po units, 63/64 VDRV + 100 pF MIM -> vcas         L0 3.49 nH (Q 20, loaded Q 4.9)
                                                                         o
-                                                                        = Cm 3.82 pF (series)
+                                                                        L 1.37 nH (series, Q 20)
+                                                                        = 20 pF DC block
                                                                         rf ---+--- 50 ohm load
-                                                                              Lm 1.34 nH (shunt, Q 20)
+                                                                              = 3.28 pF (shunt)
 ```
 
 Blocks (one file each in `spice/`): `rb_driver`, `rb_core`, `rb_bias`, `rb_lbank`, `rb_bankdrv`;
@@ -42,36 +46,36 @@ core (picture below).
 
 ## Results
 
-Bench pa with the extracted rb_core (Magic, capacitance only) and the other blocks as schematics, from
-`signoff run signoff/rose_band.toml` in `.ci/run` on a clean clone (2026-12-23, this machine). "no value"
-is a run that stopped with "timestep too small" (doc/failures.md, 28). Band 0 is 2.4 GHz, band 1 is
-1.95 GHz.
+Bench pa with the extracted rb_core (Magic, capacitance only) and the other blocks as schematics, one
+run per corner and band without mismatch (runs/corners.txt: `signoff sim signoff/rose_band.toml pa
+--corner C --at band=B --samples 0`, 2026-12-23, this machine). Band 0 is 2.4 GHz, band 1 is 1.95 GHz.
+CI's `signoff run` makes the same runs and adds the mismatch samples.
 
 | row | limit | band | tt | ss_hot | ss_cold | ff_hot | ff_cold_lowdrv | status |
 |---|---|---|---|---|---|---|---|---|
-| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 16.68 | 14.10 | 16.38 | 17.94 | no value | pending |
-| | | 1 | 15.65 | 10.46 | 12.16 | 17.60 | no value | pending |
-| eff_overall | >= 25 % | 0 | 30.6 | 27.1 | 31.6 | 29.5 | no value | pending |
-| | | 1 | 18.1 | 8.6 | 8.5 | 22.5 | no value | pending |
-| von_ratio | <= 15 % | 0 | 68.9 | 63.3 | 57.4 | 71.3 | no value | pending |
-| | | 1 | 13.0 | 20.5 | 20.5 | 19.9 | no value | pending |
-| vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.66 | no value | pending |
-| vdg_thick | <= 5.5 V | 0 / 1 | 3.93 / 2.50 | 3.28 / 1.68 | 3.79 / 2.44 | 4.37 / 2.94 | no value | pending |
-| vmim (project row) | <= 5 V | 0 / 1 | 3.65 / 3.88 | 3.01 / 2.86 | 3.41 / 3.00 | 4.02 / 4.23 | no value | pending |
-| pdc_total | <= 220 mW | 0 | 152.0 | | | | | met |
-| h2 (stretch) | <= -30 dBc | 0 / 1 | -29.0 / -22.8 | | | | | missed |
-| eff_typ (stretch) | >= 35 % | 0 / 1 | 30.6 / 18.1 | | | | | missed |
+| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 16.25 | 13.59 | 15.92 | 17.57 | 17.63 | met |
+| | | 1 | 16.13 | 12.73 | 14.64 | 16.87 | 17.07 | pout_min pending |
+| eff_overall | >= 25 % | 0 | 28.9 | 24.5 | 28.7 | 28.2 | 34.6 | pending |
+| | | 1 | 28.3 | 16.6 | 16.5 | 28.3 | 30.1 | pending |
+| von_ratio | <= 15 % | 0 | 63.5 | 57.0 | 49.4 | 66.6 | 41.4 | pending |
+| | | 1 | 16.9 | 16.8 | 14.2 | 21.3 | 5.1 | pending |
+| vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | met |
+| vdg_thick | <= 5.5 V | 0 / 1 | 3.83 / 2.58 | 3.20 / 1.72 | 3.66 / 2.53 | 4.23 / 3.04 | 3.92 / 3.25 | met |
+| vmim (project row) | <= 5 V | 0 / 1 | 3.87 / 3.85 | 3.11 / 2.86 | 3.68 / 3.30 | 4.48 / 4.65 | 4.32 / 4.57 | met |
+| pdc_total | <= 220 mW | 0 | 145.6 | | | | | met |
+| h2 (stretch) | <= -30 dBc | 0 / 1 | -37.4 / -28.8 | | | | | band 1 missed |
+| eff_typ (stretch) | >= 35 % | 0 / 1 | 28.9 / 28.3 | | | | | missed |
 
-Mismatch (8 fixed-seed samples at tt): band 0 gives 16.65-16.71 dBm and turn-on at 67-70%, band 1
-15.65-15.66 dBm and 12.5-13.6%. rb_core alone (`signoff run signoff/rb_core.toml`, same CI run): DRC clean, LVS match,
-34,849 um2, the layout fault caught by LVS; core_vdg_thick 1.6-3.2 V where the bench ran, but 4 of its 10
-runs stop. The core gives 41-83 mA of saturation current per pF of drain capacitance over the corners
-(runs/iv.txt, schematic), against 106-183 mA/pF for zero-voltage class E at 2.4 GHz, which is why the
-turn-on share stays high in band 0.
+MISMATCH_LINE
 
-Band 0 is close to its rows: every row that runs meets its limit except the turn-on share. Band 1 is not:
-its load bank was not picked by the sweep, and it misses power and efficiency. ff_cold_lowdrv stops in
-both bands.
+rb_core alone (`signoff run signoff/rb_core.toml`): DRC clean, LVS match, 34,849 um2, 1.30 pF between
+drain and mid in the extraction, the layout fault caught by LVS. CORE_LINE
+
+The turn-on share stays high in band 0 because the drawn core gives 28-55 mA of saturation current per
+pF of drain capacitance over the corners, against 106-130 mA/pF for zero-voltage class E at 2.4 GHz
+(doc/analysis.md). The slow corners miss efficiency because the switch and the bank switches are
+weakest there at the lowest supplies. The analysis and the recorded attempts are in doc/analysis.md and
+runs/attempts/.
 
 ## Commands
 

@@ -20,15 +20,16 @@ drawn core's extraction (`make iv-drawn`, runs/iv_drawn.txt).
 
 | corner | VPA (V) | Ron (ohm) | Id at 1.5 V (mA) | Cd at 1.5 V, schematic / drawn (pF) | offered, schematic / drawn (mA/pF) | needed at 2.4 GHz, q 1.41 / large choke (mA/pF) | needed at 1.95 GHz, q 1.41 / large choke (mA/pF) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.50 | 1.11 | 409 | 5.77 / 8.50 | 71 / 48 | 118 / 203 | 96 / 165 |
-| ss_hot | 1.35 | 1.63 | 246 | 6.06 / 8.84 | 41 / 28 | 106 / 183 | 86 / 149 |
-| ss_cold | 1.65 | 1.14 | 294 | 5.96 / 8.76 | 49 / 34 | 130 / 224 | 105 / 182 |
-| ff_hot | 1.65 | 1.16 | 488 | 7.89 / 10.42 | 62 / 47 | 130 / 224 | 105 / 182 |
-| ff_cold_lowdrv | 1.65 | 0.81 | 446 | 5.38 / 8.11 | 83 / 55 | 130 / 224 | 105 / 182 |
+| tt | 1.50 | 1.11 | 409 | 5.77 / 7.74 | 71 / 53 | 118 / 203 | 96 / 165 |
+| ss_hot | 1.35 | 1.63 | 246 | 6.06 / 8.06 | 41 / 31 | 106 / 183 | 86 / 149 |
+| ss_cold | 1.65 | 1.14 | 294 | 5.96 / 7.97 | 49 / 37 | 130 / 224 | 105 / 182 |
+| ff_hot | 1.65 | 1.16 | 488 | 7.89 / 9.72 | 62 / 50 | 130 / 224 | 105 / 182 |
+| ff_cold_lowdrv | 1.65 | 0.81 | 446 | 5.38 / 7.35 | 83 / 61 | 130 / 224 | 105 / 182 |
 
-The drawn core offers 26-42% of what zero-voltage class E needs at 2.4 GHz and 32-52% at 1.95 GHz. Its
-extraction adds 2.3 pF between the drain and the middle node (the straps cross the unit strips), which
-is why the drawn core's drain capacitance at 1.5 V is 32-51% above the schematic's. Widening M2 scales the
+The drawn core offers 28-47% of what zero-voltage class E needs at 2.4 GHz and 35-58% at 1.95 GHz
+(runs/iv_drawn.txt, made again on the redrawn core). Its extraction adds 1.30 pF between the drain and
+the middle node, which is why the drawn core's drain capacitance at 1.5 V is 23-37% above the
+schematic's. Widening M2 scales the
 current and the junction capacitance alike, so it does not move the ratio. Below vcas - Vth the drain
 also takes M2's channel and the middle node: 26-29 pF at 0 V on the drawn core against 7.3-7.9 pF at
 4.5 V, and this charge must be removed in the last volt before turn-on.
@@ -40,24 +41,24 @@ files, the drawn core held off for its drain capacitance and the drain bank, and
 (a conductance of 1/Ron at the corner's Ron, ramped over 25-ps edges) on the drain at duty 0.5. The load
 bank is replaced by its off state (0.25 pF across C0 and its 50-kohm bias of x), because with the ideal
 switch x swings past 8 V and the bank's floating wells stop the run (doc/failures.md, 29). The efficiency
-below is drain efficiency, because the bench has no driver. Extracted core, band 0, committed network
-(H 8, C0 0.95 pF), runs/bound.txt:
+below is drain efficiency, because the bench has no driver. Extracted core (redrawn), band 0, committed network
+(low-pass match, H 8, C0 0.9 pF), runs/bound.txt:
 
 | corner | Ron (ohm) | Pout (dBm) | Pdc (mW) | drain eff (%) | von (%) |
 |---|---|---|---|---|---|
-| tt | 1.11 | 19.13 | 228.9 | 35.8 | 57.4 |
-| ss_hot | 1.63 | 17.37 | 164.7 | 33.1 | 59.9 |
-| ss_cold | 1.14 | 19.92 | 263.0 | 37.4 | 52.6 |
-| ff_hot | 1.16 | 19.89 | 276.6 | 35.2 | 57.6 |
-| ff_cold_lowdrv | 0.81 | 20.55 | 280.2 | 40.5 | 46.1 |
+| tt | 1.11 | 18.98 | 215.6 | 36.7 | 49.3 |
+| ss_hot | 1.63 | 17.23 | 156.0 | 33.9 | 51.8 |
+| ss_cold | 1.14 | 19.80 | 244.3 | 39.1 | 44.2 |
+| ff_hot | 1.16 | 19.72 | 262.8 | 35.7 | 49.6 |
+| ff_cold_lowdrv | 0.81 | 20.40 | 260.9 | 42.0 | 37.2 |
 
-With no current limit the committed network still turns on at 46-60% of the peak, so it is not a
+With no current limit the committed network still turns on at 37-52% of the peak, so it is not a
 zero-voltage tuning for this drain capacitance. With bench pa's driver power added (26 mW at tt) the
-ideal switch would give about 32% overall at tt.
+ideal switch would give about 33% overall at tt.
 
 The bound says two things. First, the turn-on share of the committed point is mostly the network's, not
 the device's, so retuning is the first thing to try. Second, the network's own loss (L0 at a loaded Q of
-5 against an unloaded Q of 20, the choke, Lm and the bank) caps the drain efficiency near 33-40% even with
+5 against an unloaded Q of 20, the choke, Lm and the bank) caps the drain efficiency near 34-42% even with
 a perfect switch, so every retuning that costs the real switch efficiency has little to give.
 
 ## What was tried
@@ -77,7 +78,7 @@ All runs are bench pa on the extracted core in band 0 (the other blocks schemati
 ## Why the rows stay out of reach
 
 A turn-on under 15% of the peak needs the switch to take the load current while the drain is near
-0 V, and the drawn core gives 26-42% of the current per pF that takes at 2.4 GHz (28-34 mA/pF at the ss
+0 V, and the drawn core gives 28-47% of the current per pF that takes at 2.4 GHz (31-37 mA/pF at the ss
 corners). Every attempt moved the turn-on share by trading something the other rows need:
 
 - A smaller choke and a larger C0 bring the turn-on forward, but the switch then saturates through more
@@ -89,6 +90,33 @@ corners). Every attempt moved the turn-on share by trading something the other r
 
 Band 1 is nearer (13-21% at the corners in the CI run) because the same current per pF goes further at
 1.95 GHz. We did not run band 1 in these attempts. What would change the picture is a drain with less
-capacitance per ampere: the drawn straps add 2.3 pF between drain and middle node (about a quarter of
-the drain capacitance at 1.5 V), and a layout with less of it is the next step, together with a duty set by a
-delay rather than a device's strength.
+capacitance per ampere, together with a duty set by a delay rather than a device's strength. The
+redrawn core (1.30 pF between drain and middle node instead of 2.3 pF) is a first step on the first.
+
+The attempts above ran on the core as first drawn and with the high-pass match. The committed point
+has since changed (redrawn core, low-pass match, C0 0.9 pF): it turns on at 41-67% of the peak in
+band 0 and 5-21% in band 1 (runs/corners.txt), which does not change the conclusion.
+
+## Efficiency at the slow corners (row eff_overall)
+
+The committed point misses 25% overall at ss_hot in both bands (24.5% and 16.6%) and at ss_cold in band
+1 (16.5%), and band 1 misses 13 dBm at ss_hot (12.73 dBm, runs/corners.txt).
+
+In band 0 the network itself allows little more. With an ideal switch of the ss_hot on-resistance the
+network gives 33.9% drain efficiency and 17.2 dBm (bench bound above); with bench pa's 20 mW of driver
+power at ss_hot that is about 30% overall. The real switch offers 31 mA/pF there against 106 needed, so
+it turns on late and gives up a further 5 points, to 24.5%.
+
+Band 1 is further off at both ss corners, and the difference from band 0 is the band's own parts: the
+load bank's two series switches and the drain bank's switch are on, each with 1.62 V on its gate at the
+ss corners, and the load bank sits in the resonator current. Bench lbank gave 9.0 mW of loss in the
+on-state bank at tt (`signoff sim benches/blocks.toml lbank --corner tt --at bank=1`, before the deep
+n-wells moved to vhi), against an output of about 19 mW at ss_hot. We did
+not run bench bound in band 1, because with the bank in place its wells stop that bench (doc/failures.md,
+32).
+
+Three attempts are recorded under runs/attempts/: the low-pass match (band1_network, kept: band 1 at
+ss_hot from 9.8 dBm and 7% to 12.7 dBm and 17%), a load bank of twice the width (eff_overall_b, dropped:
+its capacitance costs more than its resistance saves) and a retuning of C0, H and the bank at ss_hot
+(eff_overall_c: at most 24.9% in band 0 and 17.7% in band 1). A gate drive for the bank switches above
+VDRV, which would lower their on-resistance at ss without adding capacitance, is the next thing to try.
