@@ -275,7 +275,8 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
        deep n-well (pw_dnw_max_v).
      - figures pw_dnw_max_v, lbank_vgs_max_v, rows vmim, vdg_thick
      - partly: the well junctions are reverse-biased, but the terminal junctions touch 0.57-0.79 V
-       forward (doc/failures.md, 29; pending row crossings)
+       forward (doc/failures.md, 29; pending row crossings), and the deep-n-well MIMs reach 5.4-6.0 V
+       in bench robust once vhi settles (doc/failures.md, 34; pending row vmim_settled)
    * - B7
      - Test meas-9.1 bounded a run in seconds.
      - minor

@@ -10,9 +10,10 @@ band pin switches MIM banks on the drain and across C0; a power-down pin holds t
 
 This is step 2 in progress: the revised operating point on transistors at every corner, with rb_core
 drawn in Magic and its extracted netlist in every bench. Every corner of bench pa now runs to the end in
-both bands. Pout at typical is met in both bands, and so is every stress row. Band 1 misses Pout at
-ss_hot, both bands miss overall efficiency at the slow corners, and the turn-on share is far over its
-limit in band 0. Every such row and every part not built stands in `signoff/pending`.
+both bands. Pout at typical is met in both bands, and so is every stress row of bench pa, but in the
+longer runs of bench robust the deep-n-well MIMs reach 6.0 V. Band 1 misses Pout at ss_hot, both bands
+miss overall efficiency at the slow corners, and the turn-on share is far over its limit in band 0. Every
+such row and every part not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -61,15 +62,24 @@ CI's `signoff run` makes the same runs and adds the mismatch samples.
 | | | 1 | 16.9 | 16.8 | 14.2 | 21.3 | 5.1 | pending |
 | vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | met |
 | vdg_thick | <= 5.5 V | 0 / 1 | 3.83 / 2.58 | 3.20 / 1.72 | 3.66 / 2.53 | 4.23 / 3.04 | 3.92 / 3.25 | met |
-| vmim (project row) | <= 5 V | 0 / 1 | 3.87 / 3.85 | 3.11 / 2.86 | 3.68 / 3.30 | 4.48 / 4.65 | 4.32 / 4.57 | met |
+| vmim (project row) | <= 5 V | 0 / 1 | 3.87 / 3.85 | 3.11 / 2.86 | 3.68 / 3.30 | 4.48 / 4.65 | 4.32 / 4.57 | met in bench pa; 6.0 V in bench robust (pending) |
 | pdc_total | <= 220 mW | 0 | 145.6 | | | | | met |
 | h2 (stretch) | <= -30 dBc | 0 / 1 | -37.4 / -28.8 | | | | | band 1 missed |
 | eff_typ (stretch) | >= 35 % | 0 / 1 | 28.9 / 28.3 | | | | | missed |
 
-MISMATCH_LINE
+Mismatch (8 fixed-seed samples at tt, CI's `signoff run` on a clean clone, 2026-12-23): band 0 gives
+16.22-16.27 dBm and turn-on at 61.7-65.1%, band 1 16.12-16.14 dBm and 15.8-17.9%, so pout_mismatch is
+met and von_mismatch is not.
 
 rb_core alone (`signoff run signoff/rb_core.toml`): DRC clean, LVS match, 34,849 um2, 1.30 pF between
-drain and mid in the extraction, the layout fault caught by LVS. CORE_LINE
+drain and mid in the extraction, the layout fault caught by LVS. In the same CI run its bench core
+ran all 10 runs (both bands, five corners) with the thick device's drain-gate at 1.63-3.31 V, and
+rb_core ends SIGNOFF PASS.
+
+`make robust` (runs/robust.txt, schematic core): all 30 runs of a stuck carrier, a band change and a
+power-down finish at every corner in both bands, with thick-oxide drain-gate at most 4.26 V, M1's Vds at
+most 1.68 V and gsw at most 0.40 V in power-down, but the deep-n-well MIMs reach 5.4-6.0 V at the ff
+corners once vhi settles (doc/failures.md, 34).
 
 The turn-on share stays high in band 0 because the drawn core gives 28-55 mA of saturation current per
 pF of drain capacitance over the corners, against 106-130 mA/pF for zero-voltage class E at 2.4 GHz
@@ -85,14 +95,15 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
-CI (`.ci/run`, which runs `bash setup.sh && make test`) took 1386 s on a clean clone with an empty
-HOME on this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF OPEN on both configurations. A bench
-pa run with the extracted core takes 1-4 minutes on one core, so a CI run on 2 cores is estimated at
-about 1.5 hours (not measured).
+CI (`.ci/run`, which runs `bash setup.sh && make test`) took 1039 s on a clean clone with an empty
+HOME on this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF PASS for rb_core and SIGNOFF OPEN for
+rose_band. A bench pa run with the extracted core takes 1-4 minutes on one core, so a CI run on 2 cores
+is estimated at about 1.5 hours (not measured).
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
 committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick; recorded,
-never in CI), `make iv` (DC Id-Vd, drain capacitance and mA per pF of the core at every corner),
+never in CI), `make iv` and `make iv-drawn` (DC Id-Vd, drain capacitance and mA per pF of the core at every corner,
+schematic and drawn), `make bound` (band 0 with an ideal switch, doc/analysis.md),
 `make crossings` and `make robust` (recorded block and whole-circuit runs; see `runs/README.md`).
 
 ## Sign-off

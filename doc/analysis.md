@@ -40,7 +40,7 @@ Bench bound (benches/bound.sp, run by `make bound` through benches/drawn.toml) k
 files, the drawn core held off for its drain capacitance and the drain bank, and puts an ideal switch
 (a conductance of 1/Ron at the corner's Ron, ramped over 25-ps edges) on the drain at duty 0.5. The load
 bank is replaced by its off state (0.25 pF across C0 and its 50-kohm bias of x), because with the ideal
-switch x swings past 8 V and the bank's floating wells stop the run (doc/failures.md, 29). The efficiency
+switch x swings past 8 V and the bank's floating wells stop the run (doc/failures.md, 32). The efficiency
 below is drain efficiency, because the bench has no driver. Extracted core (redrawn), band 0, committed network
 (low-pass match, H 8, C0 0.9 pF), runs/bound.txt:
 

@@ -205,3 +205,10 @@ are in the history.
     now loaded by two rows, within the half period at 1.62 V. Fix: none kept (spice/rb_driver.spice is
     unchanged). A 15-um pfet switches at the ss corners but gives 49% duty at tt, so a duty set by the
     strength of one device does not hold over the corners.
+34. **The deep-n-well MIMs pass 5 V once vhi settles (not fixed).** Bench pa ends after 26 periods,
+    while vhi is still charging, and reads at most 4.65 V on any MIM. Bench robust runs 110 ns more after
+    a band change, and there vhi reaches 4.57 V at ff_hot and the deep-n-well MIMs 5.4-6.0 V at ff_hot
+    and ff_cold_lowdrv (runs/robust.txt, cases 2 and 3). Two MIMs in series stopped the transient
+    (entry 28). The next tries: clamp vhi a diode drop or two above VDRV, or let the deep n-well's own
+    junction to the substrate take the MIM's place in a larger deep n-well, with a gentler start.
+
