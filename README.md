@@ -119,7 +119,8 @@ the pending list `signoff/pending`, which CI prints: it is the one list of what 
 
 - `spice/` blocks; `layout/rb_core.tcl` the drawn core; `benches/pa.sp` the whole-circuit bench,
   `benches/core.sp` the core's bench; the other benches are block and recorded benches (design
-  configurations `benches/blocks.toml` and `benches/crossings.toml`, not sign-off configurations).
+  configurations `benches/blocks.toml`, `benches/crossings.toml` and `benches/drawn.toml`, not sign-off
+  configurations).
 - `meas/` the efficiency measurement (Tcl, product code), `tests/` its tcltest tests, `tests/cases/`
   their inputs, `tests/faults/` planted faults.
 - `sweep/` the A/B sweep and its session runner; `runs/` recorded runs (see `runs/README.md`).

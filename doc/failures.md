@@ -209,6 +209,8 @@ are in the history.
     while vhi is still charging, and reads at most 4.65 V on any MIM. Bench robust runs 110 ns more after
     a band change, and there vhi reaches 4.57 V at ff_hot and the deep-n-well MIMs 5.4-6.0 V at ff_hot
     and ff_cold_lowdrv (runs/robust.txt, cases 2 and 3). Two MIMs in series stopped the transient
-    (entry 28). The next tries: clamp vhi a diode drop or two above VDRV, or let the deep n-well's own
-    junction to the substrate take the MIM's place in a larger deep n-well, with a gentler start.
+    (entry 28), and so did a clamp of two pd2nw diodes in series from vhi to VDRV, at the initial
+    timepoint of every run (tt, ss and ff, both bands), so neither was kept. The next tries: a clamp
+    that is not a floating diode stack (a diode-connected thick-oxide device to VDRV, or a divider off
+    vhi), or the deep n-well's own junction to the substrate in place of the MIM, with a gentler start.
 
