@@ -1,11 +1,11 @@
 source [file join [file dirname [info script]] session.tcl]
 set trials {}
 while {[lindex $argv 0] eq "-with"} {
-    if {![regexp {^(\w+)=(.+)$} [lindex $argv 1] -> block path] || ![file exists $path]} {
-        puts stderr "grid: -with wants BLOCK=FILE of an existing file, not '[lindex $argv 1]'"
+    if {![regexp {^(\w+)=(.+)$} [lindex $argv 1] -> block path]} {
+        puts stderr "grid: -with wants BLOCK=FILE, not '[lindex $argv 1]'"
         exit 2
     }
-    dict set trials $block [file normalize $path]
+    dict set trials $block $path
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] < 5} {
@@ -16,9 +16,7 @@ if {[llength $argv] < 5} {
 lassign $argv corner band jobs name
 
 # EXTRACTED CORE
-set core [file join $session::root build extracted rb_core.spice]
-if {![file exists $core]} { puts stderr "grid: no $core; run signoff extract signoff/rb_core.toml rb_core"; exit 1 }
-set session::override [dict merge [dict create rb_core $core] $trials]
+if {[catch {session::use_extracted $trials} message]} { puts stderr "grid: $message"; exit 1 }
 
 # POINTS
 set points {{}}

@@ -54,6 +54,21 @@ proc session::header {c} {
     return $h
 }
 
+# TRIAL BLOCKS
+# The extracted core of build/extracted/rb_core.spice and any trial files (block -> file) as the
+# override; an error names what is missing.
+proc session::use_extracted {{trials {}}} {
+    variable root
+    variable override
+    set core [file join $root build extracted rb_core.spice]
+    if {![file exists $core]} { error "no $core; run signoff extract signoff/rb_core.toml rb_core" }
+    set override [dict create rb_core $core]
+    dict for {block path} $trials {
+        if {![file exists $path]} { error "no trial file $path for $block" }
+        dict set override $block [file normalize $path]
+    }
+}
+
 # DECK
 # pa.sp's circuit and its vector lines
 proc session::bench {} {

@@ -11,16 +11,13 @@ lassign $args corner band jobs name
 set args [lrange $args 4 end]
 
 # BLOCK FILES
-set core [file join $session::root build extracted rb_core.spice]
-if {![file exists $core]} { puts stderr "points: no $core; run signoff extract signoff/rb_core.toml rb_core"; exit 1 }
-set session::override [dict create rb_core $core]
+set trials {}
 while {[lindex $args 0] eq "-block"} {
     lassign $args - block path
-    set path [file normalize $path]
-    if {![file exists $path]} { puts stderr "points: no $path"; exit 1 }
-    dict set session::override $block $path
+    dict set trials $block $path
     set args [lrange $args 3 end]
 }
+if {[catch {session::use_extracted $trials} message]} { puts stderr "points: $message"; exit 1 }
 
 # POINTS
 if {[llength $args] % 2} { puts stderr "points: each point is a tag and a parameter list"; exit 2 }
