@@ -95,7 +95,7 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
-CI (`.ci/run`, which runs `bash setup.sh && make test`) took 697 s on a clean clone with an empty
+CI (`.ci/run`, which runs `bash setup.sh && make test`) took 749 s on a clean clone with an empty
 HOME on this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF PASS for rb_core and SIGNOFF OPEN for
 rose_band. A bench pa run with the extracted core takes 1-4 minutes on one core, so a CI run on 2 cores
 is estimated at about 1.5 hours (not measured).
