@@ -1,7 +1,4 @@
-# Each block's shortest bench at the crossings of the ranges (benches/crossings.toml), judged against
-# what the block must do; writes runs/crossings.txt. Exits 1 when a run gave no figures.
-#
-#   tclsh benches/crossings.tcl ?-jobs N? ?-out FILE?
+# make crossings: each block's shortest bench at the crossings of the ranges
 
 source [file join [file dirname [info script]] simpool.tcl]
 

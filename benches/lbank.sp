@@ -96,9 +96,9 @@ else
   let vm1 = vecmax(abs(v(pa) - v(xl.n1)))
   let vm2 = vecmax(abs(v(xl.n1) - v(xl.n2)))
   let vm3 = vecmax(abs(v(xl.n2) - v(xl.t)))
-  let vm4 = vecmax(abs(v(xl.dnw1)))
-  let vm5 = vecmax(abs(v(xl.dnw2)))
-  let vm6 = vecmax(abs(v(xl.vhi)))
+  let vm4 = vecmax(abs(v(xl.dnw1) - v(vb)))
+  let vm5 = vecmax(abs(v(xl.dnw2) - v(vb)))
+  let vm6 = vecmax(abs(v(xl.vhi) - v(vb)))
   let vmim = max(max(max(vm1, vm2), max(vm3, vm4)), max(vm5, vm6))
   echo "vmim_max_v = $&vmim"
 

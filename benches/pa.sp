@@ -78,9 +78,9 @@ let st_mim_bias = abs(v(xtop.vcas))
 let st_mim_lb1 = abs(v(drain) - v(xtop.xlb.n1))
 let st_mim_lb2 = abs(v(xtop.xlb.n1) - v(xtop.xlb.n2))
 let st_mim_lb3 = abs(v(xtop.xlb.n2) - v(xtop.xlb.t))
-let st_mim_dn1 = abs(v(xtop.xlb.dnw1))
-let st_mim_dn2 = abs(v(xtop.xlb.dnw2))
-let st_mim_hi = abs(v(xtop.xlb.vhi))
+let st_mim_dn1 = abs(v(xtop.xlb.dnw1) - v(vdrv))
+let st_mim_dn2 = abs(v(xtop.xlb.dnw2) - v(vdrv))
+let st_mim_hi = abs(v(xtop.xlb.vhi) - v(vdrv))
 write pa.raw v_rf v_drain v_gsw v_vcas vs_vpa is_vpa vs_vdrv is_vdrv st_thin_m1 st_thick_m2 st_thick_mdb st_mim_cd1 st_mim_cd2 st_mim_bias st_thick_lb1t st_thick_lb1m st_thick_lb2m st_thick_lb2b st_lbvgs_1t st_lbvgs_1m st_lbvgs_2m st_lbvgs_2b st_pwdn_1 st_pwdn_2 st_pwdn_j1t st_pwdn_j1m st_pwdn_j2m st_pwdn_j2b st_pwdn_s1 st_pwdn_s2 st_mim_lb1 st_mim_lb2 st_mim_lb3 st_mim_dn1 st_mim_dn2 st_mim_hi
 .endc
 .end

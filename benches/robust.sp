@@ -60,7 +60,7 @@ rload rf 0 50
 .csparam t_rel_c = {t_rel}
 .csparam tstop_c = {tstop}
 
-.save v(drain) v(x) v(o) v(en) v(bank) i(vpa)
+.save v(drain) v(x) v(o) v(en) v(bank) i(vpa) v(vdrv)
 .save v(xtop.gsw) v(xtop.vcas) v(xtop.gd) v(xtop.xcore.mid) v(xtop.xcore.db) v(xtop.xcore.dbm)
 .save v(xtop.xlb.t) v(xtop.xlb.m) v(xtop.xlb.g1) v(xtop.xlb.g2) v(xtop.xlb.n1) v(xtop.xlb.n2)
 .save v(xtop.xlb.pw1) v(xtop.xlb.pw2) v(xtop.xlb.dnw1) v(xtop.xlb.dnw2)
@@ -100,9 +100,9 @@ let st_mim_bias = abs(v(xtop.vcas))
 let st_mim_lb1 = abs(v(drain) - v(xtop.xlb.n1))
 let st_mim_lb2 = abs(v(xtop.xlb.n1) - v(xtop.xlb.n2))
 let st_mim_lb3 = abs(v(xtop.xlb.n2) - v(xtop.xlb.t))
-let st_mim_dn1 = abs(v(xtop.xlb.dnw1))
-let st_mim_dn2 = abs(v(xtop.xlb.dnw2))
-let st_mim_hi = abs(v(xtop.xlb.vhi))
+let st_mim_dn1 = abs(v(xtop.xlb.dnw1) - v(vdrv))
+let st_mim_dn2 = abs(v(xtop.xlb.dnw2) - v(vdrv))
+let st_mim_hi = abs(v(xtop.xlb.vhi) - v(vdrv))
 
 * WHOLE-RUN MAXIMA
 let worst = 0

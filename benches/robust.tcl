@@ -1,7 +1,4 @@
-# Bench robust (benches/robust.sp) at every corner of benches/blocks.toml, both bands and its three
-# cases; writes runs/robust.txt and exits 1 on a stress limit passed or a run with no figures.
-#
-#   tclsh benches/robust.tcl ?-jobs N? ?-out FILE? ?-corners LIST? ?-bands LIST? ?-cases LIST?
+# make robust: bench robust at every corner, both bands, its three cases
 
 source [file join [file dirname [info script]] simpool.tcl]
 
@@ -22,7 +19,7 @@ foreach case [dict get $options -cases] {
         exit 2
     }
 }
-set limits {thick 5.5 thin 1.98 gsw 0.4}
+set limits {thick 5.5 thin 1.98 gsw 0.4 mim 5}
 set casename {1 stuck 2 band 3 pd}
 
 # STRESS VECTORS IN STEP WITH BENCH PA
@@ -121,7 +118,8 @@ foreach {key bench command} $jobs {
     set thin [worst $figures max_st_thin_*]
     set gsw [show $figures gsw_pd_max_v %.4f]
     foreach {what value limit} [list "thick-oxide drain-gate" $thick [dict get $limits thick] \
-            "M1 Vds" $thin [dict get $limits thin] "gsw in power-down" $gsw [dict get $limits gsw]] {
+            "M1 Vds" $thin [dict get $limits thin] "gsw in power-down" $gsw [dict get $limits gsw] \
+            "MIM" [show $figures vmim_max_v %.4f] [dict get $limits mim]] {
         if {![string is double -strict $value]} {
             lappend fails "FAIL $label: $what not measured"
         } elseif {$value > $limit} {
@@ -145,7 +143,7 @@ foreach {key bench command} $jobs {
 if {[llength $fails]} {
     set verdict [join $fails \n]
 } else {
-    set verdict "No limit passed: thick-oxide drain-gate 5.5 V, M1 Vds 1.98 V, gsw in power-down 0.4 V."
+    set verdict "No limit passed: thick-oxide drain-gate 5.5 V, M1 Vds 1.98 V, gsw in power-down 0.4 V, MIM 5 V."
 }
 simpool::record [dict get $options -out] \
     "Bench robust, the whole circuit on transistors, schematic (benches/blocks.toml, make robust)." \

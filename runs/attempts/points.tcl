@@ -1,5 +1,4 @@
-# Bench pa at a list of named points with the extracted core, every figure of meas/pa_post.tcl printed.
-# tclsh runs/attempts/points.tcl CORNER BAND JOBS NAME [-block NAME FILE]... TAG {PARAM VALUE ...} ...
+# Bench pa at named points, extracted core, every figure of meas/pa_post.tcl
 source [file join [file dirname [info script]] .. .. sweep session.tcl]
 
 set args $argv
