@@ -205,12 +205,14 @@ are in the history.
     now loaded by two rows, within the half period at 1.62 V. Fix: none kept (spice/rb_driver.spice is
     unchanged). A 15-um pfet switches at the ss corners but gives 49% duty at tt, so a duty set by the
     strength of one device does not hold over the corners.
-34. **The deep-n-well MIMs pass 5 V once vhi settles (not fixed).** Bench pa ends after 26 periods,
-    while vhi is still charging, and reads at most 4.65 V on any MIM. Bench robust runs 110 ns more after
-    a band change, and there vhi reaches 4.57 V at ff_hot and the deep-n-well MIMs 5.4-6.0 V at ff_hot
-    and ff_cold_lowdrv (runs/robust.txt, cases 2 and 3). Two MIMs in series stopped the transient
-    (entry 28), and so did a clamp of two pd2nw diodes in series from vhi to VDRV, at the initial
-    timepoint of every run (tt, ss and ff, both bands), so neither was kept. The next tries: a clamp
-    that is not a floating diode stack (a diode-connected thick-oxide device to VDRV, or a divider off
-    vhi), or the deep n-well's own junction to the substrate in place of the MIM, with a gentler start.
+34. **The deep-n-well MIMs passed 5 V once vhi settled.** Bench pa ends after 26 periods, while vhi
+    is still charging, and read at most 4.65 V on any MIM. Bench robust runs 110 ns more after a band
+    change, and there vhi reached 5.04 V at ff_hot and the deep-n-well MIMs 5.4-6.0 V at ff_hot and
+    ff_cold_lowdrv. Tried and dropped: two MIMs in series (stopped, entry 28); a clamp of two pd2nw
+    diodes in series from vhi to VDRV (every run stopped at its initial timepoint); two MIMs in series
+    with 200k balancing each (runs/try of 2026-12-23: band 1 at tt stopped, and at ss_hot it lost
+    0.2 dB as the balancing loaded vhi). The wells must rise above the p-wells' positive peak, which
+    reaches about 5 V at ff, so no MIM from them to vss can stay under 5 V. Fix: the deep-n-well MIMs
+    and vhi's MIM return to VDRV, which is AC ground as vss is; they now see at most 4.32 V in every
+    run of make robust (runs/robust.txt), and bench pa's Pout is unchanged to 0.01 dB at every corner.
 
