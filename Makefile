@@ -4,10 +4,11 @@
 #   make test    make unit and make layout, then signoff run of signoff/rb_core.toml and signoff/rose_band.toml,
 #                then signoff/pending
 #   make unit    the measurement's tcltest tests
-#   make sweep   the A/B sweep of both bands (runs/ab_sweep_*.csv) and its pick (spice/rb_banks.spice)
+#   make sweep   the A/B sweep of both bands on the extracted core (runs/ab_sweep_*.csv), its pick (spice/rb_banks.spice)
 #   make iv      DC Id-Vd, drain capacitance and mA per pF of rb_core at every corner -> runs/iv.txt
 #   make iv-drawn  the same on the drawn core's extraction -> runs/iv_drawn.txt
 #   make bound   band 0 with an ideal switch of the drawn core's on-resistance at every corner -> runs/bound.txt
+#   make corners  bench pa at every corner and band on the extracted core -> runs/corners.txt
 #   make crossings  each block's shortest bench at the crossings of the ranges -> runs/crossings.txt
 #   make robust  whole circuit through a stuck carrier, a band change and a power-down -> runs/robust.txt
 #   make layout  rb_core's GDS from layout/rb_core.tcl (build/layout/rb_core.gds); make layout-png its picture
@@ -17,9 +18,10 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
+JOBS ?= 4
 CONFIG := signoff/rose_band.toml
 
-.PHONY: sim test unit sweep iv iv-drawn bound crossings robust clean
+.PHONY: sim test unit sweep corners iv iv-drawn bound crossings robust clean
 
 # signoff sim exits 1 when a row is missed: that is a result (the table, signoff/pending); a run that
 # gave no value, or any other exit, fails the target.
@@ -41,8 +43,9 @@ test: unit layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-sweep:
-	$(TCLSH) sweep/ab_sweep.tcl
+sweep: layout
+	$(SIGNOFF) extract signoff/rb_core.toml rb_core
+	$(TCLSH) sweep/ab_sweep.tcl -jobs $(JOBS)
 
 iv:
 	@set -o pipefail; for c in tt ss_hot ss_cold ff_hot ff_cold_lowdrv; do \
@@ -68,6 +71,9 @@ bound: layout
 
 # Recorded runs, never in CI: a block that misses is a result in the record; a run with no figures, or
 # (robust) a stress limit passed, fails the target.
+corners: layout
+	$(TCLSH) benches/corners.tcl -jobs $(JOBS)
+
 crossings:
 	$(TCLSH) benches/crossings.tcl
 

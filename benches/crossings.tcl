@@ -1,5 +1,3 @@
-# make crossings: each block's shortest bench at the crossings of the ranges
-
 source [file join [file dirname [info script]] simpool.tcl]
 
 set config benches/crossings.toml

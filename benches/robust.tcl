@@ -1,5 +1,3 @@
-# make robust: bench robust at every corner, both bands, its three cases
-
 source [file join [file dirname [info script]] simpool.tcl]
 
 set config benches/blocks.toml

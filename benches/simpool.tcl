@@ -1,5 +1,3 @@
-# Runs of `signoff sim`, a few at once, and the figures each printed.
-
 namespace eval ::simpool {
     variable queue {}
     variable running 0

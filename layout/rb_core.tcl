@@ -1,5 +1,3 @@
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rb_core.tcl
-
 # ARRAYS AND BANK
 set m1_cols 24                  ;# 24 units of 50 um in one row, as wide as M2 above it
 set m1_rows 1

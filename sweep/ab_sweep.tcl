@@ -22,25 +22,24 @@ foreach {k v} $argv {
 if {![string is integer -strict [dict get $opt -jobs]] || [dict get $opt -jobs] < 1} usage
 
 # GRID
-set hgrid {5 6.5 8 9.5 11}
-set c0grid {0.75p 0.85p 0.95p 1.05p 1.15p 1.25p}
-set cdxgrid {0 0.4p}
-set lbgrid {20 24 28 32 36 40}
+# H is shared by the bands (one off-chip choke), C0 and the load bank's side by both (C0 || rb_lbank)
+set hgrid {5 6 6.5 7 7.5 8 9.5 11}
+set c0grid {0.8p 0.85p 0.9p 0.95p}
+set lbgrid {24 28 32}
+set fixed0 {lb_c_w 28}
+set fixed1 {rb_c0 0.9p}
 
 # PICK RULE
-# The tt bounds sit under the row limits to leave room for the extracted core.
 set rule {
-    {only points without extra drain capacitance (cdx 0), which the core does not have}
-    {tt: pout_dbm >= 16.3, and pdc_mw <= 215 in band 0}
-    {tt and ss_hot: vds_thin_v <= 1.9, vdg_thick_v <= 5.2, vmim_max_v <= 4.8}
-    {ss_hot: pout_dbm >= 13.3}
-    {then the highest eff_pct at ss_hot, within 0.5 points}
-    {then the lowest von_pct at tt, within 5 points}
-    {then the least |v_s * i_cs| at turn-on}
+    {stage 1, each band and H: tt pout_dbm >= 16.1, pdc_mw <= 215, vds_thin_v <= 1.9, vdg_thick_v <= 5.2,
+     vmim_max_v <= 4.8, and ss_hot pout_dbm >= 13.1; of those the highest ss_hot eff_pct}
+    {stage 2, each H with a stage-1 point in both bands: the joint point (H, band 0's C0, band 1's lb_c_w)
+     at tt, ss_hot and ss_cold in both bands, kept when tt pout_dbm >= 16.05 and every pout_dbm >= 13.05}
+    {pick: the highest worst eff_pct over the six runs, within 0.5 points}
+    {then the lowest band-0 von_pct at tt, within 5 points}
+    {then the least band-0 |v_s * i_cs| at turn-on}
 }
-set worst ss_hot
-set candidates 10
-
+set slow {ss_hot ss_cold}
 # JUNCTION LAW
 # Cj0/(1+v/Vbi)^m through bench iv's drain capacitance at 1.5 and 4.5 V (tt, switch off). The 0-V
 # point is left out because below vcas - Vth M2 conducts and the drain takes M2's gate and the middle
@@ -82,23 +81,49 @@ proc spice_value {text} {
 }
 proc grid_run {tag corner band points} {
     global root opt
-    return [session::run [file join $root build sweep $tag] $corner $band $points [dict get $opt -jobs] \
-        ".param cdx = 0\ncdx drain 0 {cdx}"]
+    return [session::run [file join $root build sweep $tag] $corner $band $points [dict get $opt -jobs]]
 }
 proc figure {res tag name} {
     lassign [dict get $res $tag] status figs
     if {$status ne "ok" || ![dict exists $figs $name]} { return "" }
     return [dict get $figs $name]
 }
-proc stress_ok {res tag} {
-    foreach {name bound} {vds_thin_v 1.9 vdg_thick_v 5.2 vmim_max_v 4.8} {
+proc ok_run {res tag} { return [expr {[lindex [dict get $res $tag] 0] eq "ok"}] }
+proc tt_ok {res tag pmin} {
+    foreach {name bound} {vds_thin_v 1.9 vdg_thick_v 5.2 vmim_max_v 4.8 pdc_mw 215} {
         set v [figure $res $tag $name]
         if {$v eq "" || $v > $bound} { return 0 }
     }
-    return 1
+    set p [figure $res $tag pout_dbm]
+    return [expr {$p ne "" && $p >= $pmin}]
+}
+proc points_of {axes fixed} {
+    set combos {{}}
+    foreach {param values} $axes {
+        set next {}
+        foreach base $combos { foreach v $values { lappend next [concat $base [list $param $v]] } }
+        set combos $next
+    }
+    set points {}
+    set i 0
+    foreach c $combos { lappend points [list p[incr i] [concat $fixed $c]] }
+    return $points
+}
+proc raw_of {name tag} {
+    global root
+    set raw [glob -nocomplain [file join $root build sweep $name s* pt_$tag.raw]]
+    if {![llength $raw]} { error "ab_sweep: no raw file of $tag in build/sweep/$name" }
+    return [lindex $raw 0]
 }
 
 set columns {pout_dbm eff_pct von_pct pdc_mw pdrv_mw vds_thin_v vdg_thick_v vmim_max_v pw_dnw_max_v gsw_duty_pct h2_dbc}
+proc cells {res tag} {
+    global columns
+    if {![ok_run $res $tag]} { return [concat [list failed] [lrepeat [llength $columns] ""]] }
+    set row [list ok]
+    foreach c $columns { lappend row [format %.5g [figure $res $tag $c]] }
+    return $row
+}
 proc record {file head rows} {
     global root opt
     set f [open [file join $root [dict get $opt -out] $file] w]
@@ -109,125 +134,129 @@ proc record {file head rows} {
     close $f
 }
 
+# EXTRACTED CORE
+if {[catch {session::use_extracted} message]} { puts stderr "ab_sweep: $message"; exit 1 }
+
 # JUNCTION LAW AND L0
 lassign [junction_law] cj0 vbi mj
 puts [format "junction law of the core at tt: Cj0 %.3f pF, Vbi %.3f V, m %.3f" [expr {$cj0 * 1e12}] $vbi $mj]
 set l0 [expr {[spice_value [string map {n e-9} [regexp -inline {[0-9.]+n} [exec grep {^.param rb_l0} [file join $root spice rb_network.spice]]]]]}]
+set ab_head [format "core junction law at tt (bench iv, schematic core): Cj0 %.4e F, Vbi %.4f V, m %.4f; L0 %.4g H; A = f0/f of L0 with rb_c0 alone, B = rb_c0/Cj0" $cj0 $vbi $mj $l0]
 
-# PICK OF A BAND
-proc sweep_band {band name axes fixed} {
-    global root columns cj0 vbi mj l0 candidates worst rule
+# STAGE 1
+# tt and ss_hot over H and the band's own axis
+proc stage1 {band name axes fixed} {
+    global columns cj0 vbi mj l0 ab_head rule
     set fc [dict get $session::carrier $band]
-    set points {}
-    set i 0
-    set combos {{}}
-    foreach {param values} $axes {
-        set next {}
-        foreach base $combos { foreach v $values { lappend next [concat $base [list $param $v]] } }
-        set combos $next
-    }
-    foreach c $combos { lappend points [list p[incr i] [concat $fixed $c]] }
-
-    # tt grid
+    set points [points_of $axes $fixed]
     set tt [grid_run ${name}_tt tt $band $points]
-
+    set ss [grid_run ${name}_ss_hot ss_hot $band $points]
     set rows {}
-    set ok {}
+    set best [dict create]
     foreach p $points {
         lassign $p tag params
         set pd [dict create {*}$params]
-        # A with rb_c0 alone, B against the junction law
         set c0 [spice_value [dict get $pd rb_c0]]
-        set cdx [spice_value [dict get $pd cdx]]
         set A [expr {1.0 / (2 * acos(-1) * sqrt($l0 * $c0)) / $fc}]
-        set B [expr {$c0 / ($cj0 + $cdx)}]
-        lassign [dict get $tt $tag] status figs
-        if {$status ne "ok"} {
-            lappend rows [concat [list $tag [dict get $pd rb_h] [dict get $pd rb_c0] [dict get $pd lb_c_w] \
-                [dict get $pd cdx] [format %.4f $A] [format %.4f $B] failed] [lrepeat [expr {[llength $columns] + 1}] ""] \
-                [list [string map {, ;} $figs]]]
-            continue
+        set B [expr {$c0 / $cj0}]
+        set vi ""
+        if {[ok_run $tt $tag]} {
+            set vi [format %.4e [vi_turnon [raw_of ${name}_tt $tag] $cj0 $vbi $mj 0]]
         }
-        set raw [file join $root build sweep ${name}_tt]
-        set raw [glob -nocomplain [file join $raw s* pt_$tag.raw]]
-        set vi [vi_turnon [lindex $raw 0] $cj0 $vbi $mj $cdx]
-        dict set figs vi_w $vi
-        dict set tt $tag [list ok $figs]
-        set row [list $tag [dict get $pd rb_h] [dict get $pd rb_c0] [dict get $pd lb_c_w] [dict get $pd cdx] \
-            [format %.4f $A] [format %.4f $B] ok]
-        foreach c $columns { lappend row [format %.5g [dict get $figs $c]] }
-        lappend row [format %.4e $vi] ""
-        lappend rows $row
-        set pout [dict get $figs pout_dbm]
-        if {$cdx == 0 && $pout >= 16.3 && ($band || [dict get $figs pdc_mw] <= 215) && [stress_ok $tt $tag]} {
-            lappend ok [list $tag [dict get $figs eff_pct] $params]
+        lappend rows [concat [list $tag [dict get $pd rb_h] [dict get $pd rb_c0] [dict get $pd lb_c_w] \
+            [format %.4f $A] [format %.4f $B]] [cells $tt $tag] [list $vi] [cells $ss $tag]]
+        if {[tt_ok $tt $tag 16.1] && [ok_run $ss $tag] && [figure $ss $tag pout_dbm] >= 13.1} {
+            set h [dict get $pd rb_h]
+            set e [figure $ss $tag eff_pct]
+            if {![dict exists $best $h] || $e > [lindex [dict get $best $h] 1]} {
+                dict set best $h [list $tag $e $params]
+            }
         }
     }
-
-    # best tt candidates at the worst corner
-    set ok [lrange [lsort -real -decreasing -index 1 $ok] 0 [expr {$candidates - 1}]]
-    set wpoints [lmap c $ok { list [lindex $c 0] [lindex $c 2] }]
-    set ws [expr {[llength $wpoints] ? [grid_run ${name}_$worst $worst $band $wpoints] : {}}]
-    set wrows {}
-    set passed {}
-    foreach c $ok {
-        set tag [lindex $c 0]
-        lassign [dict get $ws $tag] status figs
-        if {$status ne "ok"} { lappend wrows [list $tag failed [string map {, ;} $figs]]; continue }
-        set row [list $tag ok]
-        foreach col $columns { lappend row [format %.5g [dict get $figs $col]] }
-        lappend wrows $row
-        if {[dict get $figs pout_dbm] >= 13.3 && [stress_ok $ws $tag]} {
-            lassign [dict get $tt $tag] - ttf
-            lappend passed [list $tag [dict get $figs eff_pct] [dict get $ttf von_pct] [dict get $ttf vi_w] [lindex $c 2]]
-        }
-    }
-
-    # pick
-    set pick {}
-    if {[llength $passed]} {
-        set top [lindex [lsort -real -decreasing -index 1 $passed] 0 1]
-        set near [lmap c $passed { expr {[lindex $c 1] >= $top - 0.5 ? $c : [continue]} }]
-        set vmin [lindex [lsort -real -index 2 $near] 0 2]
-        set near [lmap c $near { expr {[lindex $c 2] <= $vmin + 5 ? $c : [continue]} }]
-        set pick [lindex [lsort -real -index 3 $near] 0]
-    }
-
-    # RECORD
-    set head [list "A/B sweep of band $band ($fc Hz): bench pa's whole circuit, schematic; written by sweep/ab_sweep.tcl (make sweep)" \
-        [format "core junction law at tt (bench iv): Cj0 %.4e F, Vbi %.4f V, m %.4f; L0 %.4g H; A = f0/f of L0 with rb_c0 alone, B = rb_c0/(Cj0 + cdx)" $cj0 $vbi $mj $l0] \
-        "pick rule: [join $rule {; }]" \
-        "tag,H,rb_c0,lb_c_w,cdx,A,B,status,[join $columns ,],vi_turnon_w,note"]
     set tail {}
-    lappend tail "# $worst runs of the candidates (the $candidates with the most tt efficiency among those meeting the tt rows):"
-    lappend tail "# tag,status,[join $columns ,]"
-    foreach r $wrows { lappend tail "# [join $r ,]" }
-    if {$pick eq ""} {
-        lappend tail "# pick: none: no candidate met the rule at $worst"
-    } else {
-        lappend tail "# pick: [lindex $pick 0] [lindex $pick 4] ($worst eff [format %.2f [lindex $pick 1]]%, tt von [format %.1f [lindex $pick 2]]%)"
-    }
-    record ab_sweep_$name.csv $head [concat $rows $tail]
-    return [list $pick [llength $points] [llength $ok] [llength $passed]]
+    dict for {h b} $best { lappend tail "# stage 1 best at H $h: [lindex $b 0] [lindex $b 2] (ss_hot eff [format %.2f [lindex $b 1]]%)" }
+    if {![dict size $best]} { lappend tail "# stage 1: no point met the rule" }
+    set cols [join $columns ,]
+    record ab_sweep_$name.csv [list \
+        "A/B sweep of band $band ($fc Hz), stage 1: bench pa's whole circuit with the extracted rb_core; written by sweep/ab_sweep.tcl (make sweep)" \
+        $ab_head "pick rule: [join [string map {"\n" " "} $rule] {; }]" \
+        "tag,H,rb_c0,lb_c_w,A,B,tt_status,tt_[join $columns ,tt_],tt_vi_turnon_w,ss_hot_status,ss_hot_[join $columns ,ss_hot_]"] \
+        [concat $rows $tail]
+    return $best
 }
 
-# BANDS
-# Band 0 picks H and C0 with lb_c_w held at 28, then band 1 picks lb_c_w on that point.
-set banks [dict create rb_h 5 rb_c0 1.1p lb_c_w 28 cdx 0]
-lassign [sweep_band 0 2g4 [list rb_h $hgrid rb_c0 $c0grid cdx $cdxgrid] {lb_c_w 28}] pick0 n ok passed
-puts "band 0: $n points, $ok met the tt rows, $passed held at $worst; pick [lindex $pick0 4]"
-if {$pick0 eq ""} { puts stderr "ab_sweep: band 0 has no pick"; exit 1 }
-set banks [dict merge $banks [dict create {*}[lindex $pick0 4]]]
-set fixed [list rb_h [dict get $banks rb_h] rb_c0 [dict get $banks rb_c0] cdx [dict get $banks cdx]]
-lassign [sweep_band 1 1g95 [list lb_c_w $lbgrid] $fixed] pick1 n ok passed
-puts "band 1: $n points, $ok met the tt rows, $passed held at $worst; pick [lindex $pick1 4]"
-if {$pick1 eq ""} { puts stderr "ab_sweep: band 1 has no pick"; exit 1 }
-set banks [dict merge $banks [dict create {*}[lindex $pick1 4]]]
+set best0 [stage1 0 2g4 [list rb_h $hgrid rb_c0 $c0grid] $fixed0]
+set best1 [stage1 1 1g95 [list rb_h $hgrid lb_c_w $lbgrid] $fixed1]
+puts "stage 1: band 0 at H [dict keys $best0], band 1 at H [dict keys $best1]"
+
+# STAGE 2
+set joint {}
+foreach h [dict keys $best0] {
+    if {![dict exists $best1 $h]} continue
+    set p0 [dict create {*}[lindex [dict get $best0 $h] 2]]
+    set p1 [dict create {*}[lindex [dict get $best1 $h] 2]]
+    lappend joint [list j[llength $joint] [list rb_h $h rb_c0 [dict get $p0 rb_c0] lb_c_w [dict get $p1 lb_c_w]]]
+}
+if {![llength $joint]} { puts stderr "ab_sweep: no H has a stage-1 point in both bands"; exit 1 }
+set res [dict create]
+foreach band {0 1} {
+    foreach c [concat tt $slow] {
+        dict set res $band $c [grid_run joint_b${band}_$c $c $band $joint]
+    }
+}
+set rows {}
+set kept {}
+foreach p $joint {
+    lassign $p tag params
+    set row [list $tag [dict get $params rb_h] [dict get $params rb_c0] [dict get $params lb_c_w]]
+    set worst 1e9
+    set keep 1
+    foreach band {0 1} {
+        foreach c [concat tt $slow] {
+            set r [dict get $res $band $c]
+            set row [concat $row [cells $r $tag]]
+            if {![ok_run $r $tag]} { set keep 0; continue }
+            set pmin [expr {$c eq "tt" ? 16.05 : 13.05}]
+            if {[figure $r $tag pout_dbm] < $pmin} { set keep 0 }
+            set worst [expr {min($worst, [figure $r $tag eff_pct])}]
+        }
+    }
+    set vi ""
+    if {[ok_run [dict get $res 0 tt] $tag]} {
+        set vi [vi_turnon [raw_of joint_b0_tt $tag] $cj0 $vbi $mj 0]
+    }
+    lappend row [expr {$vi eq "" ? "" : [format %.4e $vi]}] [expr {$keep ? [format %.2f $worst] : "dropped"}]
+    lappend rows $row
+    if {$keep} {
+        lappend kept [list $tag $worst [figure [dict get $res 0 tt] $tag von_pct] $vi $params]
+    }
+}
+
+# PICK
+set pick {}
+if {[llength $kept]} {
+    set top [lindex [lsort -real -decreasing -index 1 $kept] 0 1]
+    set near [lmap c $kept { expr {[lindex $c 1] >= $top - 0.5 ? $c : [continue]} }]
+    set vmin [lindex [lsort -real -index 2 $near] 0 2]
+    set near [lmap c $near { expr {[lindex $c 2] <= $vmin + 5 ? $c : [continue]} }]
+    set pick [lindex [lsort -real -index 3 $near] 0]
+}
+set hdr {}
+foreach band {0 1} { foreach c [concat tt $slow] { lappend hdr "b${band}_${c}_status,b${band}_${c}_[join $columns ,b${band}_${c}_]" } }
+set tail [list [expr {$pick eq "" ? "# pick: none: no joint point met the rule" : \
+    "# pick: [lindex $pick 0] [lindex $pick 4] (worst eff [format %.2f [lindex $pick 1]]%, band-0 tt von [format %.1f [lindex $pick 2]]%)"}]]
+record ab_sweep_joint.csv [list \
+    "A/B sweep, stage 2: the joint points in both bands at tt, ss_hot and ss_cold, extracted rb_core; written by sweep/ab_sweep.tcl (make sweep)" \
+    "pick rule: [join [string map {"\n" " "} $rule] {; }]" \
+    "tag,H,rb_c0,lb_c_w,[join $hdr ,],b0_tt_vi_turnon_w,worst_eff_pct"] [concat $rows $tail]
+if {$pick eq ""} { puts stderr "ab_sweep: no joint point met the rule"; exit 1 }
+puts "pick: [lindex $pick 4]"
 
 # GENERATED BANKS
 if {![dict get $opt -write]} exit
 set f [open [file join $root spice rb_banks.spice] w]
-puts $f "* spice/rb_banks.spice: generated by sweep/ab_sweep.tcl (make sweep) from runs/ab_sweep_2g4.csv and runs/ab_sweep_1g95.csv"
-foreach name {rb_h rb_c0 lb_c_w} { puts $f ".param $name = [dict get $banks $name]" }
+puts $f "* spice/rb_banks.spice: generated by sweep/ab_sweep.tcl (make sweep) from runs/ab_sweep_2g4.csv,"
+puts $f "* runs/ab_sweep_1g95.csv and runs/ab_sweep_joint.csv"
+foreach {name value} [lindex $pick 4] { puts $f ".param $name = $value" }
 close $f
-puts "wrote spice/rb_banks.spice: $banks"
+puts "wrote spice/rb_banks.spice: [lindex $pick 4]"

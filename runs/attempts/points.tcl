@@ -1,4 +1,3 @@
-# Bench pa at named points, extracted core, every figure of meas/pa_post.tcl
 source [file join [file dirname [info script]] .. .. sweep session.tcl]
 
 set args $argv
