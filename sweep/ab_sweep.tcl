@@ -31,10 +31,8 @@ set fixed1 {rb_c0 0.9p}
 
 # PICK RULE
 set rule {
-    {stage 1, each band and H: tt pout_dbm >= 16.1, pdc_mw <= 215, vds_thin_v <= 1.9, vdg_thick_v <= 5.2,
-     vmim_max_v <= 4.8, and ss_hot pout_dbm >= 13.1; of those the highest ss_hot eff_pct}
-    {stage 2, each H with a stage-1 point in both bands: the joint point (H, band 0's C0, band 1's lb_c_w)
-     at tt, ss_hot and ss_cold in both bands, kept when tt pout_dbm >= 16.05 and every pout_dbm >= 13.05}
+    {stage 1, each band and H: tt pout_dbm >= 16.1, pdc_mw <= 215, vds_thin_v <= 1.9, vdg_thick_v <= 5.2, vmim_max_v <= 4.8, and ss_hot pout_dbm >= 13.1; of those the highest ss_hot eff_pct}
+    {stage 2, each H with a stage-1 point in both bands: the joint point (H, band 0's C0, band 1's lb_c_w) at tt, ss_hot and ss_cold in both bands, kept when tt pout_dbm >= 16.05 and every pout_dbm >= 13.05}
     {pick: the highest worst eff_pct over the six runs, within 0.5 points}
     {then the lowest band-0 von_pct at tt, within 5 points}
     {then the least band-0 |v_s * i_cs| at turn-on}
@@ -179,7 +177,7 @@ proc stage1 {band name axes fixed} {
     set cols [join $columns ,]
     record ab_sweep_$name.csv [list \
         "A/B sweep of band $band ($fc Hz), stage 1: bench pa's whole circuit with the extracted rb_core; written by sweep/ab_sweep.tcl (make sweep)" \
-        $ab_head "pick rule: [join [string map {"\n" " "} $rule] {; }]" \
+        $ab_head "pick rule: [join $rule {; }]" \
         "tag,H,rb_c0,lb_c_w,A,B,tt_status,tt_[join $columns ,tt_],tt_vi_turnon_w,ss_hot_status,ss_hot_[join $columns ,ss_hot_]"] \
         [concat $rows $tail]
     return $best
@@ -247,7 +245,7 @@ set tail [list [expr {$pick eq "" ? "# pick: none: no joint point met the rule" 
     "# pick: [lindex $pick 0] [lindex $pick 4] (worst eff [format %.2f [lindex $pick 1]]%, band-0 tt von [format %.1f [lindex $pick 2]]%)"}]]
 record ab_sweep_joint.csv [list \
     "A/B sweep, stage 2: the joint points in both bands at tt, ss_hot and ss_cold, extracted rb_core; written by sweep/ab_sweep.tcl (make sweep)" \
-    "pick rule: [join [string map {"\n" " "} $rule] {; }]" \
+    "pick rule: [join $rule {; }]" \
     "tag,H,rb_c0,lb_c_w,[join $hdr ,],b0_tt_vi_turnon_w,worst_eff_pct"] [concat $rows $tail]
 if {$pick eq ""} { puts stderr "ab_sweep: no joint point met the rule"; exit 1 }
 puts "pick: [lindex $pick 4]"

@@ -72,8 +72,8 @@ All runs are bench pa on the extracted core in band 0 (the other blocks schemati
 | von_ratio_b | faster gsw edge and shorter on time (driver) with H 9.5-11 | tt 9.5% at 16.20 dBm (12-um trial) | that driver stops switching at ss_hot and ss_cold; the 15-um one gives 18-21% at tt and ss |
 | von_ratio_c | M1 doubled (2400 um) with H 8-12 | tt 16.5% at 16.95 dBm, Pdc 219.7 mW | slower gsw edge and longer duty undo the extra current |
 | von_mismatch_a | r1 of attempt A over the 8 mismatch samples | 12.8-15.1% (7 of 8 under 15) at 15.73-15.75 dBm | one sample over 15%, Pout under 16 dBm |
-| von_mismatch_b | the 15-um driver with H 10.5 over the 8 samples | 18.2-20.4% over samples 1-5 at 16.6 dBm (6-8 not run) | the duty moves with mismatch, and the nominal is 19% |
-| von_mismatch_c | M1 doubled with H 12 over the 8 samples | 14.8-17.1% over samples 1-3 at 16.9 dBm (4-8 not run) | two of three samples over 15%, and Pdc at 218.6-220.2 mW |
+| von_mismatch_b | the 15-um driver with H 10.5 over the 8 samples, rerun on the current circuit | 12.1-13.6% (8 of 8) at 15.79-15.81 dBm | Pout under 16 dBm and 20.7-20.9% overall |
+| von_mismatch_c | M1 doubled with H 12 over the 8 samples, rerun on the current circuit | 10.2-12.7% (8 of 8) at 16.68-16.71 dBm | Pdc 236-239 mW over the 220-mW row, 19.7% overall |
 
 ## Why the rows stay out of reach
 
