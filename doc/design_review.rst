@@ -189,15 +189,15 @@ Second review
        from both bands' picks, counting the off bank, then trimmed with the real banks
        in the whole circuit. The bank's wells load x to ground (doc/failures.md, 17): its switches are
        2000 um and its k about 0.75, so each off switch takes more of the x-o voltage than planned.
-     - ``make sweep`` and runs/retrim_extracted.txt (spice/rb_banks.spice); bench pa both bands, rows vdg_thick,
-       pout_typ
+     - ``make sweep`` (spice/rb_banks.spice, generated); bench pa both bands, rows vdg_thick, pout_typ
      - yes
    * - S2
      - Bank MIMs see up to about 13 V against the kit's 5 V, and nothing checks them.
      - serious
-     - Cb a stack of three MIMs, the drain bank two, each with balancing resistors; bench pa prints the
-       largest MIM voltage.
-     - project row vmim (pa.vmim_max_v at most 5 V), every corner, both bands
+     - Cb a stack of three MIMs, the drain bank two, each with balancing resistors; the deep-n-well and
+       vhi MIMs return to VDRV; bench pa and bench robust print the largest MIM voltage.
+     - project row vmim (pa.vmim_max_v at most 5 V), every corner, both bands; ``make robust`` fails a
+       MIM over 5 V
      - yes
    * - S3
      - The stuck-high guard trips late and its fast turn-off overstresses M2.
@@ -257,8 +257,9 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - The first pick put power first without a record of the trade.
      - serious
      - The pick rule is written at the head of each sweep record and in sweep/ab_sweep.tcl.
-     - ``make sweep`` (runs/ab_sweep_2g4.csv, runs/ab_sweep_1g95.csv)
-     - yes (band 1 found no pick)
+     - ``make sweep`` on the extracted core (runs/ab_sweep_2g4.csv, runs/ab_sweep_1g95.csv,
+       runs/ab_sweep_joint.csv), which picks H, C0 and the load bank for both bands together
+     - yes
    * - B5
      - Runs stop with "timestep too small" at ff_cold_lowdrv and ss_cold band 1.
      - serious
@@ -274,9 +275,9 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - x has one bias, the bank's own 50k from glb; pa prints each p-well over its terminals and its
        deep n-well (pw_dnw_max_v).
      - figures pw_dnw_max_v, lbank_vgs_max_v, rows vmim, vdg_thick
-     - partly: the well junctions are reverse-biased, but the terminal junctions touch 0.57-0.79 V
-       forward (doc/failures.md, 29; pending row crossings), and the deep-n-well MIMs reach 5.4-6.0 V
-       in bench robust once vhi settles (doc/failures.md, 34; pending row vmim_settled)
+     - partly: the well junctions are reverse-biased and every MIM stays under 4.32 V in bench robust
+       (its MIMs return to VDRV, doc/failures.md, 34), but the terminal junctions touch 0.57-0.79 V
+       forward (doc/failures.md, 29; pending row crossings)
    * - B7
      - Test meas-9.1 bounded a run in seconds.
      - minor
@@ -288,7 +289,7 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - minor
      - spice/, benches/pa.sp, meas/ and tests/ rewritten in the house style.
      - read at review
-     - partly (the usage headers of benches/crossings.tcl and robust.tcl)
+     - yes
    * - B9
      - With rb_ctrl in bench pa the idle time would run at the RF step.
      - serious
@@ -306,8 +307,9 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - serious
      - The match is now a low-pass L-section with a DC block (9.9 - j5.8 ohm at 1.95 GHz): band 1 at tt
        went from 15.3 dBm and 16% to 16.1 dBm and 28%. A larger on-state bank was tried and dropped.
-     - rows eff_overall, pout_min in band 1; runs/attempts/band1_network, eff_overall_b, eff_overall_c
-     - yes (ss_hot still pending)
+     - rows eff_overall, pout_min in band 1; runs/attempts/band1_network, eff_overall_b to eff_overall_d;
+       ``make sweep``
+     - yes (Pout met at every corner; band 1 efficiency at ss_hot and ss_cold pending)
    * - B12
      - Under a layout fault only labelled nets can be probed.
      - serious

@@ -2,8 +2,8 @@
 
 The rows ask that the drain sit at no more than 15% of its peak when the switch turns on (v_gsw rising
 through 0.4 V), at every corner and over the mismatch samples. Band 0 misses by far: the committed point
-turns on at 57-71% of the peak at the corners and 67-70% over mismatch (CI run, extracted core). Band 1
-turns on at 13-21%. We looked at what the switch can carry, what the network allows with a perfect
+turns on at 67-86% of the peak at the corners (runs/corners.txt) and 82-85% over mismatch (signoff run,
+extracted core). Band 1 turns on at 20-45%. We looked at what the switch can carry, what the network allows with a perfect
 switch, and then tried three ways to bring band 0 down. The rows stay unmet, and the best figures are at
 the end of this note.
 
@@ -41,8 +41,8 @@ files, the drawn core held off for its drain capacitance and the drain bank, and
 (a conductance of 1/Ron at the corner's Ron, ramped over 25-ps edges) on the drain at duty 0.5. The load
 bank is replaced by its off state (0.25 pF across C0 and its 50-kohm bias of x), because with the ideal
 switch x swings past 8 V and the bank's floating wells stop the run (doc/failures.md, 32). The efficiency
-below is drain efficiency, because the bench has no driver. Extracted core (redrawn), band 0, committed network
-(low-pass match, H 8, C0 0.9 pF), runs/bound.txt:
+below is drain efficiency, because the bench has no driver. Extracted core (redrawn), band 0, the network
+as committed before the sweep's new pick (low-pass match, H 8, C0 0.9 pF), runs/bound.txt:
 
 | corner | Ron (ohm) | Pout (dBm) | Pdc (mW) | drain eff (%) | von (%) |
 |---|---|---|---|---|---|
@@ -94,29 +94,36 @@ capacitance per ampere, together with a duty set by a delay rather than a device
 redrawn core (1.30 pF between drain and middle node instead of 2.3 pF) is a first step on the first.
 
 The attempts above ran on the core as first drawn and with the high-pass match. The committed point
-has since changed (redrawn core, low-pass match, C0 0.9 pF): it turns on at 41-67% of the peak in
-band 0 and 5-21% in band 1 (runs/corners.txt), which does not change the conclusion.
+has since changed (redrawn core, low-pass match, and the sweep's H 7 and C0 0.85 pF, which put
+efficiency at the slow corners first): it turns on at 67-86% of the peak in band 0 and 20-45% in
+band 1 (runs/corners.txt), which does not change the conclusion. Attempts B and C of von_mismatch were
+rerun in full on the current circuit and meet 15% on every sample, but at points that miss Pout (B)
+or the DC row (C).
 
 ## Efficiency at the slow corners (row eff_overall)
 
-The committed point misses 25% overall at ss_hot in both bands (24.5% and 16.6%) and at ss_cold in band
-1 (16.5%), and band 1 misses 13 dBm at ss_hot (12.73 dBm, runs/corners.txt).
+The picked point (make sweep, H 7, C0 0.85 pF, lb_c_w 32) meets 25% overall everywhere in band 0
+(25.0% at ss_hot) and misses it in band 1 at ss_hot (22.6%) and ss_cold (24.5%, runs/corners.txt).
 
 In band 0 the network itself allows little more. With an ideal switch of the ss_hot on-resistance the
 network gives 33.9% drain efficiency and 17.2 dBm (bench bound above); with bench pa's 20 mW of driver
 power at ss_hot that is about 30% overall. The real switch offers 31 mA/pF there against 106 needed, so
-it turns on late and gives up a further 5 points, to 24.5%.
+it turns on late and gives up a further 5 points.
 
-Band 1 is further off at both ss corners, and the difference from band 0 is the band's own parts: the
-load bank's two series switches and the drain bank's switch are on, each with 1.62 V on its gate at the
-ss corners, and the load bank sits in the resonator current. Bench lbank gave 9.0 mW of loss in the
-on-state bank at tt (`signoff sim benches/blocks.toml lbank --corner tt --at bank=1`, before the deep
-n-wells moved to vhi), against an output of about 19 mW at ss_hot. We did
-not run bench bound in band 1, because with the bank in place its wells stop that bench (doc/failures.md,
-32).
+Band 1 lost 12 points between tt and ss_hot at the earlier point (H 8), where band 0 lost 4. The
+load bank is not where the power goes (runs/attempts/eff_overall_d): with a probe on every terminal
+of rb_lbank the on-state bank dissipates 3.0 mW at ss_hot out of 97 mW from VPA, and its gates driven
+from an ideal 3.6 V gain only 0.3 dB and 1 point. An ideal bank in its place gains 10 points, so the
+bank's capacitance to ground, through its wells, detunes band 1's class-E waveform at the slow corners
+and the switch core takes the loss. The choke ratio retunes it. In band 1 at ss_hot the efficiency
+rises from 16.6% at H 8 to 22-27% at H 6-7, while band 0 peaks at H 7.5-8 and falls under 16 dBm at
+tt below H 7 (runs/ab_sweep_2g4.csv, runs/ab_sweep_1g95.csv). One choke serves both bands, so the
+sweep picks H 7, the best worst-corner efficiency of the joint points (runs/ab_sweep_joint.csv).
 
-Three attempts are recorded under runs/attempts/: the low-pass match (band1_network, kept: band 1 at
-ss_hot from 9.8 dBm and 7% to 12.7 dBm and 17%), a load bank of twice the width (eff_overall_b, dropped:
-its capacitance costs more than its resistance saves) and a retuning of C0, H and the bank at ss_hot
-(eff_overall_c: at most 24.9% in band 0 and 17.7% in band 1). A gate drive for the bank switches above
-VDRV, which would lower their on-resistance at ss without adding capacitance, is the next thing to try.
+Four attempts are recorded under runs/attempts/: the low-pass match (band1_network, kept: band 1 at
+ss_hot from 9.8 dBm and 7% to 12.7 dBm and 17%), a load bank of twice the width (eff_overall_b,
+dropped: its capacitance costs more than its resistance saves), a retuning of C0 and the bank at
+ss_hot at H 8 and 9 (eff_overall_c, at most 17.7% in band 1) and the gate drive above VDRV with the
+diagnosis that led to the choke ratio (eff_overall_d). What would close band 1 is a band-switched
+choke ratio (a second feed switched with the band) or a bank with less capacitance to ground per pF
+of change.

@@ -216,3 +216,13 @@ are in the history.
     and vhi's MIM return to VDRV, which is AC ground as vss is; they now see at most 4.32 V in every
     run of make robust (runs/robust.txt), and bench pa's Pout is unchanged to 0.01 dB at every corner.
 
+## Slow corners, band 1
+
+35. **Band 1 collapsed at the slow corners.** At H 8 band 1 gave 28.3% at tt but 16.6% at ss_hot and
+    16.5% at ss_cold, and 12.73 dBm at ss_hot. The bank switches' weak gate drive at VDRV 1.62 V looked
+    like the cause, but gates driven from an ideal 3.6 V gained 0.3 dB, and probes on every terminal of
+    rb_lbank put only 3.0 mW in the bank. The bank's capacitance to ground detunes band 1's class-E
+    waveform at ss, and the switch core takes the loss (runs/attempts/eff_overall_d). Fix: the choke
+    ratio, picked for both bands together by make sweep on the extracted core (H 7, C0 0.85 pF, lb_c_w
+    32). Band 1 now gives 13.47 dBm and 22.6% at ss_hot and 24.5% at ss_cold, and Pout is met at every
+    corner (runs/corners.txt). The efficiency row stays pending in band 1.
