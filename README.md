@@ -61,7 +61,7 @@ signoff/rose_band.toml pa --corner C --at band=B --samples 0`, 2026-12-23, this 
 | | | 1 | 37.3 | 27.4 | 21.9 | 45.4 | 20.3 | pending |
 | vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | met |
 | vdg_thick | <= 5.5 V | 0 / 1 | 3.87 / 2.57 | 3.25 / 1.74 | 3.78 / 2.58 | 4.28 / 3.02 | 3.93 / 3.24 | met |
-| vmim (project row) | <= 5 V | 0 / 1 | 1.91 / 2.22 | 1.61 / 1.68 | 1.98 / 2.12 | 2.30 / 2.56 | 2.46 / 2.71 | met (4.32 V at most in bench robust) |
+| vmim (project row) | <= 5 V | 0 / 1 | 1.91 / 2.22 | 1.61 / 1.68 | 1.98 / 2.12 | 2.30 / 2.56 | 2.46 / 2.71 | met (4.05 V at most in bench robust) |
 | pdc_total | <= 220 mW | 0 / 1 | 150.7 / 134.6 | | | | | met |
 | h2 (stretch) | <= -30 dBc | 0 / 1 | -40.4 / -30.4 | | | | | met |
 | eff_typ (stretch) | >= 35 % | 0 / 1 | 27.7 / 31.7 | | | | | missed |
@@ -75,10 +75,9 @@ drain and mid in the extraction, the layout fault caught by LVS. In the same CI 
 ran all 10 runs (both bands, five corners) with the thick device's drain-gate at 1.63-3.31 V, and
 rb_core ends SIGNOFF PASS.
 
-`make robust` (runs/robust.txt, schematic core, on the circuit before the sweep's new pick): all 30
-runs of a stuck carrier, a band change and a power-down finish at every corner in both bands, with
-thick-oxide drain-gate at most 4.26 V, M1's Vds at most 1.68 V, gsw at most 0.40 V in power-down and
-every MIM at most 4.32 V once vhi settles.
+`make robust` (runs/robust.txt, schematic core): all 30 runs of a stuck carrier, a band change and a
+power-down finish at every corner in both bands, with thick-oxide drain-gate at most 4.34 V, M1's Vds
+at most 1.68 V, gsw at most 0.40 V in power-down and every MIM at most 4.05 V once vhi settles.
 
 The turn-on share stays high because the drawn core gives 28-55 mA of saturation current per pF of
 drain capacitance over the corners, against 106-130 mA/pF for zero-voltage class E at 2.4 GHz

@@ -213,8 +213,9 @@ are in the history.
     with 200k balancing each (runs/try of 2026-12-23: band 1 at tt stopped, and at ss_hot it lost
     0.2 dB as the balancing loaded vhi). The wells must rise above the p-wells' positive peak, which
     reaches about 5 V at ff, so no MIM from them to vss can stay under 5 V. Fix: the deep-n-well MIMs
-    and vhi's MIM return to VDRV, which is AC ground as vss is; they now see at most 4.32 V in every
-    run of make robust (runs/robust.txt), and bench pa's Pout is unchanged to 0.01 dB at every corner.
+    and vhi's MIM return to VDRV, which is AC ground as vss is; they saw at most 4.32 V in every
+    run of make robust, and 4.05 V at the later pick of entry 35 (runs/robust.txt). Bench pa's Pout
+    did not move by more than 0.01 dB at any corner.
 
 ## Slow corners, band 1
 
