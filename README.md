@@ -66,13 +66,13 @@ signoff/rose_band.toml pa --corner C --at band=B --samples 0`, 2026-12-23, this 
 | h2 (stretch) | <= -30 dBc | 0 / 1 | -40.4 / -30.4 | | | | | met |
 | eff_typ (stretch) | >= 35 % | 0 / 1 | 27.7 / 31.7 | | | | | missed |
 
-Mismatch (8 fixed-seed samples at tt, `signoff run signoff/rose_band.toml`, 2026-12-23 21:27 UTC, this
-machine): band 0 gives 16.17-16.23 dBm and turn-on at 82.4-84.5%, band 1 16.29-16.32 dBm and
+Mismatch (8 fixed-seed samples at tt, CI's `signoff run signoff/rose_band.toml` on a clean clone,
+2026-12-23 21:45 UTC, this machine): band 0 gives 16.17-16.23 dBm and turn-on at 82.4-84.5%, band 1 16.29-16.32 dBm and
 35.6-39.0%, so pout_mismatch is met and von_mismatch is not.
 
 rb_core alone (`signoff run signoff/rb_core.toml`): DRC clean, LVS match, 34,849 um2, 1.30 pF between
 drain and mid in the extraction, the layout fault caught by LVS. In the same CI run its bench core
-ran all 10 runs (both bands, five corners) with the thick device's drain-gate at 1.63-3.31 V, and
+ran all 10 runs (both bands, five corners) with the thick device's drain-gate at 1.63-3.36 V, and
 rb_core ends SIGNOFF PASS.
 
 `make robust` (runs/robust.txt, schematic core): all 30 runs of a stuck carrier, a band change and a
@@ -94,15 +94,16 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
-CI (`.ci/run`, which runs `bash setup.sh && make test`) took 749 s on a clean clone with an empty
+CI (`.ci/run`, which runs `bash setup.sh && make test`) took 503 s on a clean clone with an empty
 HOME on this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF PASS for rb_core and SIGNOFF OPEN for
 rose_band. A bench pa run with the extracted core takes 1-4 minutes on one core, so a CI run on 2 cores
 is estimated at about 1.5 hours (not measured).
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
-committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick on the extracted core; recorded,
-never in CI), `make corners` (bench pa at every corner and band, runs/corners.txt), `make iv` and `make iv-drawn` (DC Id-Vd, drain capacitance and mA per pF of the core at every corner,
-schematic and drawn), `make bound` (band 0 with an ideal switch, doc/analysis.md),
+committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick on
+the extracted core; recorded, never in CI), `make corners` (bench pa at every corner and band,
+runs/corners.txt), `make iv` and `make iv-drawn` (DC Id-Vd, drain capacitance and mA per pF of the
+core at every corner, schematic and drawn), `make bound` (band 0 with an ideal switch, doc/analysis.md),
 `make crossings` and `make robust` (recorded block and whole-circuit runs; see `runs/README.md`).
 
 ## Sign-off
