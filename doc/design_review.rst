@@ -276,7 +276,7 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
        deep n-well (pw_dnw_max_v).
      - figures pw_dnw_max_v, lbank_vgs_max_v, rows vmim, vdg_thick
      - partly: the well junctions are reverse-biased and every MIM stays under 4.05 V in bench robust
-       (its MIMs return to VDRV, doc/failures.md, 34), but the terminal junctions touch 0.57-0.79 V
+       (its MIMs return to VDRV, doc/failures.md, 34), but the terminal junctions touch 0.58-0.79 V
        forward (doc/failures.md, 29; pending row crossings)
    * - B7
      - Test meas-9.1 bounded a run in seconds.

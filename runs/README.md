@@ -18,6 +18,5 @@ operating point were removed with the generator options that made them; they are
 | crossings.txt | `make crossings` (benches/crossings.tcl) | each block's shortest bench at the four crossings of benches/crossings.toml, every figure and a verdict for each block and crossing |
 | robust.txt | `make robust` (benches/robust.tcl) | bench robust, the whole circuit through a stuck carrier, a band change and a power-down, at every corner of benches/blocks.toml in both bands |
 
-crossings.txt was made on the circuit of 2026-12-23 17:22 UTC (low-pass match, deep n-wells on vhi, H 8),
-robust.txt on the committed circuit (H 7, C0 0.85 pF, lb_c_w 32, MIMs of the wells returned to VDRV); each
-names its own time. Bench lbank of make crossings drives the bank alone and does not see H.
+crossings.txt and robust.txt were made on the committed circuit (H 7, C0 0.85 pF, lb_c_w 32, the wells'
+MIMs returned to VDRV); each names its own time.
