@@ -96,8 +96,7 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
 
 CI (`.ci/run`, which runs `bash setup.sh && make test`) took 503 s on a clean clone with an empty
 HOME on this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF PASS for rb_core and SIGNOFF OPEN for
-rose_band. A bench pa run with the extracted core takes 1-4 minutes on one core, so a CI run on 2 cores
-is estimated at about 1.5 hours (not measured).
+rose_band. Pinned to 2 cores (`taskset -c 0,1`), the same clean-clone run took 1780 s.
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
 committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick on
