@@ -1,13 +1,7 @@
 source [file join [file dirname [info script]] simpool.tcl]
 
-set options [dict create -jobs 4 -out runs/corners.txt]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "usage: tclsh benches/corners.tcl ?-jobs N? ?-out FILE?"
-        exit 2
-    }
-    dict set options $key $value
-}
+set options [simpool::options {-jobs 4 -out runs/corners.txt} $argv \
+    "tclsh benches/corners.tcl ?-jobs N? ?-out FILE?"]
 set corners {tt ss_hot ss_cold ff_hot ff_cold_lowdrv}
 set names {pout_dbm pdc_mw pdrv_mw eff_pct von_pct h2_dbc vds_thin_v vdg_thick_v vmim_max_v pw_dnw_max_v gsw_duty_pct}
 

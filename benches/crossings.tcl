@@ -3,14 +3,8 @@ source [file join [file dirname [info script]] simpool.tcl]
 set config benches/crossings.toml
 set corners {ss_cold ff_hot_lowsup tt_rc_high tt_rc_low}
 set benches {driver rb_driver bias rb_bias bankdrv rb_bankdrv lbank rb_lbank iv rb_core}
-set options [dict create -jobs 3 -out runs/crossings.txt]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "usage: tclsh benches/crossings.tcl ?-jobs N? ?-out FILE?"
-        exit 2
-    }
-    dict set options $key $value
-}
+set options [simpool::options {-jobs 3 -out runs/crossings.txt} $argv \
+    "tclsh benches/crossings.tcl ?-jobs N? ?-out FILE?"]
 
 # JUDGEMENT
 # Each rule is a figure, a bound and what the block must do; a figure missing or not a number misses.

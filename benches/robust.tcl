@@ -1,16 +1,9 @@
 source [file join [file dirname [info script]] simpool.tcl]
 
 set config benches/blocks.toml
-set options [dict create -jobs 3 -out runs/robust.txt -corners {tt ss_hot ss_cold ff_hot ff_cold_lowdrv} \
-    -bands {0 1} -cases {2 3 1}]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "usage: tclsh benches/robust.tcl ?-jobs N? ?-out FILE? ?-corners LIST? ?-bands LIST?\
-            ?-cases LIST?"
-        exit 2
-    }
-    dict set options $key $value
-}
+set options [simpool::options {-jobs 3 -out runs/robust.txt -corners {tt ss_hot ss_cold ff_hot ff_cold_lowdrv}
+    -bands {0 1} -cases {2 3 1}} $argv \
+    "tclsh benches/robust.tcl ?-jobs N? ?-out FILE? ?-corners LIST? ?-bands LIST? ?-cases LIST?"]
 foreach case [dict get $options -cases] {
     if {$case ni {1 2 3}} {
         puts stderr "robust: case must be 1, 2 or 3, not \"$case\""

@@ -102,6 +102,17 @@ proc ::simpool::collect {bench key outdir channel} {
     set done 1
 }
 
+# OPTIONS
+# -key value pairs over the defaults; an unknown key prints the usage and exits 2
+proc ::simpool::options {defaults argv usage} {
+    if {[llength $argv] % 2} { puts stderr "usage: $usage"; exit 2 }
+    foreach {key value} $argv {
+        if {![dict exists $defaults $key]} { puts stderr "usage: $usage"; exit 2 }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
 # RECORDS
 proc ::simpool::reason {output} {
     return [lindex [split [string trim $output] \n] 0]
