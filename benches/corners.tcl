@@ -16,28 +16,16 @@ foreach corner $corners {
 }
 set results [simpool::run $jobs [dict get $options -jobs]]
 
-# FIGURES
-# bench pa's figures are printed by meas/pa_post.tcl into the run's post.log
-proc post_figures {dir} {
-    set logs [glob -nocomplain -directory [file join $dir spec pa] */post.log]
-    if {[llength $logs] != 1} { return {} }
-    set channel [open [lindex $logs 0]]
-    set figures [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    close $channel
-    return $figures
-}
 set lines {}
 set fails {}
 foreach {key bench command} $jobs {
     lassign $key corner band
     lassign [dict get $results $key] status output
-    set figures [post_figures [lindex $command end]]
-    set missing [lmap n $names { expr {[dict exists $figures $n] ? [continue] : $n} }]
+    # bench pa's figures are printed by meas/pa_post.tcl into post.log
+    set figures [simpool::figures pa [lindex $command end] post.log]
+    set missing [lmap n $names {
+        expr {[dict exists $figures $n] && [string is double -strict [dict get $figures $n]] ? [continue] : $n}
+    }]
     if {[llength $missing]} {
         lappend fails "FAIL $corner band $band: no [join $missing {, }] (exit $status): [simpool::reason $output]"
         lappend lines [format "%-16s b%s no figures" $corner $band]

@@ -21,8 +21,8 @@ proc ::simpool::summary {bench output} {
     return $figures
 }
 
-proc ::simpool::figures {bench outdir} {
-    set logs [glob -nocomplain -directory [file join $outdir spec $bench] */run.log]
+proc ::simpool::figures {bench outdir {log run.log}} {
+    set logs [glob -nocomplain -directory [file join $outdir spec $bench] */$log]
     if {[llength $logs] != 1} { return {} }
     set channel [open [lindex $logs 0]]
     set values [dict create]

@@ -95,18 +95,6 @@ proc tt_ok {res tag pmin} {
     set p [figure $res $tag pout_dbm]
     return [expr {$p ne "" && $p >= $pmin}]
 }
-proc points_of {axes fixed} {
-    set combos {{}}
-    foreach {param values} $axes {
-        set next {}
-        foreach base $combos { foreach v $values { lappend next [concat $base [list $param $v]] } }
-        set combos $next
-    }
-    set points {}
-    set i 0
-    foreach c $combos { lappend points [list p[incr i] [concat $fixed $c]] }
-    return $points
-}
 proc raw_of {name tag} {
     global root
     set raw [glob -nocomplain [file join $root build sweep $name s* pt_$tag.raw]]
@@ -146,7 +134,7 @@ set ab_head [format "core junction law at tt (bench iv, schematic core): Cj0 %.4
 proc stage1 {band name axes fixed} {
     global columns cj0 vbi mj l0 ab_head rule
     set fc [dict get $session::carrier $band]
-    set points [points_of $axes $fixed]
+    set points [session::points $axes $fixed]
     set tt [grid_run ${name}_tt tt $band $points]
     set ss [grid_run ${name}_ss_hot ss_hot $band $points]
     set rows {}

@@ -19,15 +19,7 @@ lassign $argv corner band jobs name
 if {[catch {session::use_extracted $trials} message]} { puts stderr "grid: $message"; exit 1 }
 
 # POINTS
-set points {{}}
-foreach {param values} [join [lrange $argv 4 end]] {
-    set next {}
-    foreach base $points { foreach v $values { lappend next [concat $base [list $param $v]] } }
-    set points $next
-}
-set list {}
-set i 0
-foreach p $points { lappend list [list p[incr i] $p] }
+set list [session::points [join [lrange $argv 4 end]]]
 
 # RUNS
 set res [session::run [file join $session::root build grid $name] $corner $band $list $jobs]

@@ -69,6 +69,21 @@ proc session::use_extracted {{trials {}}} {
     }
 }
 
+# POINTS
+# every combination of the axes after the fixed pairs, tagged p1, p2, ...
+proc session::points {axes {fixed {}}} {
+    set combos {{}}
+    foreach {param values} $axes {
+        set next {}
+        foreach base $combos { foreach v $values { lappend next [concat $base [list $param $v]] } }
+        set combos $next
+    }
+    set points {}
+    set i 0
+    foreach c $combos { lappend points [list p[incr i] [concat $fixed $c]] }
+    return $points
+}
+
 # DECK
 # pa.sp's circuit and its vector lines
 proc session::bench {} {
@@ -151,7 +166,7 @@ proc session::run {dir cname band points {jobs 4} {extra ""}} {
         lappend pids [exec sh -c "cd '$sdir' && exec ngspice -b session.sp > session.log 2>&1" &]
     }
     # wait for every session
-    for {set i 0} {$i < 10800} {incr i} {
+    while 1 {
         set alive 0
         foreach pid $pids {
             if {![catch {open /proc/$pid/stat} f]} {

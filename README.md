@@ -61,7 +61,7 @@ signoff/rose_band.toml pa --corner C --at band=B --samples 0`, 2026-12-23, this 
 | | | 1 | 37.3 | 27.4 | 21.9 | 45.4 | 20.3 | pending |
 | vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | met |
 | vdg_thick | <= 5.5 V | 0 / 1 | 3.87 / 2.57 | 3.25 / 1.74 | 3.78 / 2.58 | 4.28 / 3.02 | 3.93 / 3.24 | met |
-| vmim (project row) | <= 5 V | 0 / 1 | 1.91 / 2.22 | 1.61 / 1.68 | 1.98 / 2.12 | 2.30 / 2.56 | 2.46 / 2.71 | met (4.05 V at most in bench robust) |
+| vmim (project row) | <= 5 V | 0 / 1 | 1.91 / 2.22 | 1.61 / 1.68 | 1.98 / 2.12 | 2.30 / 2.56 | 2.46 / 2.71 | met (4.05 V at most in bench robust, schematic core) |
 | pdc_total | <= 220 mW | 0 / 1 | 150.7 / 134.6 | | | | | met |
 | h2 (stretch) | <= -30 dBc | 0 / 1 | -40.4 / -30.4 | | | | | met |
 | eff_typ (stretch) | >= 35 % | 0 / 1 | 27.7 / 31.7 | | | | | missed |
