@@ -25,7 +25,7 @@ CONFIG := signoff/rose_band.toml
 
 # signoff sim exits 1 when a row is missed: that is a result (the table, signoff/pending); a run that
 # gave no value, or any other exit, fails the target.
-sim: layout
+sim: layout rtl
 	@rc=0; $(SIGNOFF) sim $(CONFIG) pa --corner tt --at band=0,1 --samples 0 || rc=$$?; \
 	  table=build/signoff/rose_band.sim.pa/spec/table.md; \
 	  [ -f $$table ] || { echo "make sim: no results table ($$table)" >&2; exit 1; }; \
@@ -36,7 +36,7 @@ sim: layout
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit layout
+test: unit layout rtl
 	$(SIGNOFF) run signoff/rb_core.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo
@@ -79,6 +79,13 @@ crossings:
 
 robust:
 	$(TCLSH) benches/robust.tcl
+
+.PHONY: rtl
+# rb_ctrl compiled for Icarus, for bench pa's d_cosim
+rtl: build/rtl/rb_ctrl.vvp
+build/rtl/rb_ctrl.vvp: rtl/rb_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/rb_ctrl.sv
 
 .PHONY: layout layout-png
 layout:
