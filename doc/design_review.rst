@@ -61,8 +61,8 @@ First review
        to 8.5-10.5 V.
      - serious
      - Stuck-high guard in rb_driver (RC average of the carrier into a high-threshold gate).
-     - ``make robust`` (carrier held high, then pd): not built yet
-     - no (pending)
+     - ``make robust`` case 1 (carrier held high 5 ns, then pd; runs/robust.txt, schematic core)
+     - yes
    * - R7
      - A band change restarts the amplifier mistuned while the load-bank gate behind a large resistor
        still settles.
@@ -70,15 +70,17 @@ First review
      - The controller waits 5 x the slowest settling, counted in clocks. Departure: the load-bank gates
        sit behind 10 kohm (R*Cg 0.1-0.25 us, gates settled in 174-255 ns and terminals in 716-822 ns at tt in benches/lbank.sp), not 5-20 ns:
        1 kohm cost about 4.5 mW of RF loss in the gate resistors; the wait is set to match.
-     - logic bench (rb_ctrl) and ``make robust`` band change: not built yet
-     - no (pending)
+     - row logic_bench: bench logic waits at least 100 clocks and 2 us after every band change, at 10 and
+       50 MHz; ``make robust`` case 2 (band change while transmitting, runs/robust.txt)
+     - yes
    * - R8
      - Controller sequences: pd held high with a band toggle ends with drv_en = 1; reset with pd low
        never raises drv_en.
      - serious
      - drv_en = ready AND NOT pd, pd clearing it at once; reset runs the sequence as a pd release.
-     - logic bench cases (rb_ctrl): not built yet
-     - no (pending)
+     - row logic_bench: band toggles under pd, pd in each state, reset with pd low and high; row
+       logic_reset
+     - yes
    * - R9
      - The driver's taper gives 85-ps edges, not 40 ps; 40 ps costs about 25 mW.
      - serious
@@ -100,9 +102,10 @@ First review
    * - m2
      - vcas settles in 68-324 ns after power-up.
      - minor
-     - rb_bias settles in about 0.2 us; the controller's first sequence waits for it.
-     - logic bench (rb_ctrl): not built yet
-     - no (pending)
+     - rb_bias settles in about 0.2 us; the controller's wait of 100 clocks (2 us at 50 MHz) after reset
+       covers it.
+     - row logic_bench (wait after reset release)
+     - yes
    * - m3
      - Choke loss at H = 1 is about 13 mW, not 4.
      - minor
@@ -120,8 +123,8 @@ First review
      - A NAND input stage needs an odd number of inversions after it, or en low holds the switch on.
      - minor
      - rb_driver: NAND then an odd number of inversions.
-     - bench pa starts in power-down (gsw must stay low); ``make robust`` pd case: not built yet
-     - partly
+     - bench pa starts in power-down (gsw must stay low); ``make robust`` case 3 (gsw_pd_max_v)
+     - yes
    * - m6
      - pw2dn has about 0.3 V of reverse margin at ff_cold_lowdrv.
      - minor
@@ -203,15 +206,16 @@ Second review
      - The stuck-high guard trips late and its fast turn-off overstresses M2.
      - serious
      - The guard ramps gsw down over nanoseconds.
-     - ``make robust`` stuck-carrier run, failing above 5.5 V drain-gate: not built yet
-     - no (pending)
+     - ``make robust`` case 1, failing above 5.5 V drain-gate (runs/robust.txt, at most 4.34 V)
+     - yes
    * - S4
      - Releasing pd turns the driver on before the controller clears ready: a burst in the wrong band.
      - serious
      - pd high clears ready asynchronously and holds it; ready is set only after the synchronised
        release, the bank change and both waits (rule for rb_ctrl).
-     - logic bench (rb_ctrl): not built yet
-     - no (pending)
+     - row logic_bench: drv_en is checked low within 1 ps of pd, and never high on the wrong bank past
+       the synchroniser's three clocks
+     - yes
 
 Review of the first whole circuit
 ---------------------------------
@@ -299,9 +303,10 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
    * - B10
      - A pd pulse shorter than a clock is never seen by the synchroniser.
      - serious
-     - For step 3, with the controller.
-     - logic bench
-     - no (pending)
+     - pd presets both pd synchroniser flops and clears the wait counter asynchronously.
+     - row logic_bench: pd pulses of 1, 4 and 5 ns, one straddling a clock edge, at 10 and 50 MHz; the
+       planted fault tests/faults/pd_only_synchronised.patch
+     - yes
    * - B11
      - The high-pass match presents 5.45 - j7.0 ohm at 1.95 GHz, so band 1 loses more in the network.
      - serious
@@ -316,3 +321,86 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
      - mid, db and dbm are labelled on metal in rb_core's top cell; the layout fault is caught by lvs.
      - the [[fault]] of signoff/rb_core.toml
      - yes
+
+Review of the drawn core at every corner
+----------------------------------------
+
+The landed point on the extracted core was read at every corner, with long runs of bench pa, runs into a
+2:1 load and probes of the slow corners (F1-F5), and a review of the plan that followed added C1-C5.
+Their work comes after the model, the controller and the datasheet; until it lands each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - Exists
+   * - F1
+     - Bench pa's window opens before vhi, x and dbm settle: at 90 periods band 1 at ss_hot reads
+       0.45 point higher and tt vmim 0.27 V higher.
+     - serious
+     - Measure the settling, start the slow nodes settled, print the drift between the last two windows.
+     - bench pa's drift figure and a recorded long run: not built yet
+     - no (pending)
+   * - F2
+     - Into a 2:1 load at 315 degrees the thick drain-gate reaches 5.52 V at ff_hot, and at tt the run
+       stops (timestep too small in rb_bankdrv).
+     - serious
+     - ``make vswr``, the stop mended, the rating stated.
+     - ``make vswr`` record and the rating in README and datasheet: not built yet
+     - no (pending)
+   * - F3
+     - Capacitance-only extraction leaves the straps' resistance out of a 1.1-ohm switch path.
+     - serious
+     - Hand estimate with current densities; a trunk resistor in every bench.
+     - doc/analysis.md and rb_top: not built yet
+     - no (pending)
+   * - F4
+     - The finite choke returns +313 / -161 mA at the carrier to an ideal VPA.
+     - serious
+     - A VPA supply with its decoupling in the network, sized and stated.
+     - bench pa: not built yet
+     - no (pending)
+   * - F5
+     - The drain bank's size was never swept.
+     - minor
+     - The sweep writes the drain bank's unit count for band 1.
+     - ``make sweep``: not built yet
+     - no (pending)
+   * - C1
+     - A match bank at the 2.8-pF target costs band 0 about 0.6 point at ss_hot, where it has none to
+       give.
+     - serious
+     - A recorded attempt, adopted only where the sweep's rule picks it.
+     - runs/attempts/eff_overall_f: not built yet
+     - no (pending)
+   * - C2
+     - A pick that spends all of tt band-1 Pout's headroom fails pout_mismatch.
+     - serious
+     - The pick holds tt Pout at least 0.05 dB over 16 dBm.
+     - rows pout_typ, pout_mismatch; ``make sweep``: not built yet
+     - no (pending)
+   * - C3
+     - Strap resistance and VPA decoupling added after the pick take band 0 at ss_hot under 25%.
+     - serious
+     - Both enter every bench before the sweep.
+     - bench pa, ``make sweep``: not built yet
+     - no (pending)
+   * - C4
+     - If x relaxes through the bank's bias, settling to 0.1 point takes 570-900 periods.
+     - serious
+     - Measure the settling once, start slow nodes settled, budget CI on the measured run.
+     - recorded settling run: not built yet
+     - no (pending)
+   * - C5
+     - The kit's generator draws cap_mim_m3_1 at most 30 um a side, so a sweep that writes 35 um gets
+       an LVS mismatch.
+     - minor
+     - The sweep writes a count of identical units of at most 30 um.
+     - ``make layout`` with LVS in signoff run: not built yet
+     - no (pending)

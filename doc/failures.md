@@ -227,3 +227,12 @@ are in the history.
     ratio, picked for both bands together by make sweep on the extracted core (H 7, C0 0.85 pF, lb_c_w
     32). Band 1 now gives 13.47 dBm and 22.6% at ss_hot and 24.5% at ss_cold, and Pout is met at every
     corner (runs/corners.txt). The efficiency row stays pending in band 1.
+
+## Control
+
+36. **A one-clock band pulse while transmitting skipped the wait.** When a band change dropped ready,
+    rb_ctrl's wait counter kept its final count. A band pin that flipped and came back one clock later
+    dropped drv_en for about two clocks and then raised it at once, 55 ns after the last band change at
+    50 MHz where 2 us is needed. Bench logic's case band_pulse_one_clock_transmitting failed at both
+    clocks. Fix: the band change that drops ready also clears the counter (rtl/rb_ctrl.sv), and the case
+    passes at 10 and 50 MHz.
