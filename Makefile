@@ -11,6 +11,10 @@
 #   make corners  bench pa at every corner and band on the extracted core -> runs/corners.txt
 #   make crossings  each block's shortest bench at the crossings of the ranges -> runs/crossings.txt
 #   make robust  whole circuit through a stuck carrier, a band change and a power-down -> runs/robust.txt
+#   make model-sweep  bench model at every corner and band (runs/model_agreement.txt), then the model over
+#                VPA 1.35-1.65 V from each corner's block runs -> runs/model_sweep.csv, doc/model_sweep.png
+#   make values  signoff run's values (build/signoff/rose_band, from make test) -> runs/signoff_values.csv
+#   make datasheet  doc/datasheet.md and its plots from runs/ and a bench pa run at tt (doc/datasheet.tcl)
 #   make layout  rb_core's GDS from layout/rb_core.tcl (build/layout/rb_core.gds); make layout-png its picture
 #
 # Needs: signoff (the project's sign-off command), ngspice, tclsh, the sky130A kit under $PDK_ROOT.
@@ -79,6 +83,26 @@ crossings:
 
 robust:
 	$(TCLSH) benches/robust.tcl
+
+# bench model (benches/model.tcl) through signoff sim of MODEL_CONFIG, two corners at a time
+MODEL_CONFIG ?= $(CONFIG)
+.PHONY: model-sweep
+model-sweep: layout rtl
+	$(TCLSH) benches/model_sweep.tcl -config $(MODEL_CONFIG) -jobs 2
+
+# the datasheet's source: the values of the last signoff run, with that run named
+VALUES := build/signoff/rose_band/spec/values.csv
+.PHONY: values datasheet
+values:
+	@test -s $(VALUES) || { echo "make values: no $(VALUES); run make test first" >&2; exit 1; }
+	{ echo "# copied by make values from $(VALUES): signoff run $(CONFIG) (make test), $$(date -u -r $(VALUES) '+%Y-%m-%d %H:%M') UTC"; \
+	  cat $(VALUES); } > runs/signoff_values.csv
+
+# bench pa at tt for the waveforms; exit 1 is a missed row, which the datasheet states
+datasheet: layout rtl
+	@rc=0; $(SIGNOFF) sim $(CONFIG) pa --corner tt --at band=0,1 --samples 0 --out build/datasheet/sim || rc=$$?; \
+	  [ $$rc -le 1 ] || { echo "make datasheet: bench pa failed (exit $$rc)" >&2; exit 1; }
+	$(TCLSH) doc/datasheet.tcl
 
 .PHONY: rtl
 # rb_ctrl compiled for Icarus, for bench pa's d_cosim

@@ -1,24 +1,62 @@
-* Rose Band bench pa: the whole amplifier, carrier in to 50 ohm out, from power-down
+* Rose Band bench pa: the whole amplifier, carrier in to 50 ohm out, from power-down under rb_ctrl
 .include ../spice/rb_top.spice
 .include ../spice/rb_network.spice
 .include ../spice/rb_banks.spice
 
 .param fc = {band > 0.5 ? 1.95e9 : 2.4e9}
 .param tp = {1/fc}
-.param ten = 1n
+
+* CONTROL TIMING
+* rb_ctrl (make rtl) in Icarus by d_cosim; clock edges from tclk/2, reset held over the first
+* ready at edge nwait + 2 after reset, one later in band 1; nwait is rb_ctrl's WAIT
+.param tclk = 20n
+.param nwait = 100
+.param trst = 15n
+* Icarus cannot step back in time. d_cosim passes on an output that the accepted step has passed
+* by less than the logic's output delay; otherwise it cuts the step back to it, and if that step then
+* fails, time goes back past Icarus ("time reversal": ss_hot and ff_hot, band 1, with 100 ps). So the
+* output delay (tlogic) exceeds the largest step (tidle, the .tran step).
+.param tidle = 4n
+.param tlogic = 5n
+* clock edge to the en pin at mid swing: the output delay and half the bridge's edge
+.param tq = {tlogic + 75p}
+.param ten = {1.5*tclk + (nwait + 2 + band)*tclk + tq}
+* carrier from 1 ns before drv_en; 26 periods after it
 .param tstop = {ten + 26*tp}
+* The step control changes 2 ns before drv_en (see .control), when this marker crosses 0.5 V.
+vrfph rfph 0 pwl(0 0 {ten-2n} 0 {ten-2n+10p} 1)
+rrfph rfph 0 1k
 
 * SUPPLIES
 vdrv vdrv 0 {vdd}
 vpa vpa 0 {vpa}
 
-* CARRIER, PD AND BAND PINS
-vlo lo 0 pulse(0 {vdd} {tp/2} 25p 25p {tp/2-25p} {tp})
+* CARRIER, CLOCK AND PINS
+* the carrier rests low through the controller's wait, which then runs at large steps
+vlo lo 0 pulse(0 {vdd} {ten - 1n + tp/2} 25p 25p {tp/2-25p} {tp})
 rlo lo carrier 50
-* en = NOT pd until the controller lands; pd released at 1 ns
-ven enp 0 pwl(0 0 {ten} 0 {ten+25p} {vdd})
-ren enp en 1k
-vbank bankp 0 {band*vdd}
+vrst rstp 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
+rrst rstp rst_n 100
+vband bandp 0 {band*vdd}
+rband bandp bandpin 100
+vpd pdp 0 0
+rpd pdp pd 100
+
+* RB_CTRL
+* The clock is a digital source: clk loads nothing analog, and an analog pulse would set four
+* breakpoints a clock, each restarting the step at a tenth of the edge.
+aclk vdrv d_clk rb_clk
+.model rb_clk d_osc cntl_array=[0 5] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+* One threshold at vdd/2 (in_low = in_high): a bridge with a band between them passes a slow edge as
+* 0 -> x -> 1, which Verilog takes as two rising edges.
+abin [rst_n bandpin pd] [d_rst_n d_band d_pd] rb_pin_in
+.model rb_pin_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+actl [d_clk d_rst_n d_band d_pd] [d_drv_en d_bank] rb_ctrl_logic
+.model rb_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rb_ctrl.vvp"] delay={tlogic}
+about [d_drv_en d_bank] [drv_en bankp] rb_pin_out
+.model rb_pin_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
+* the controller's outputs reach the pins through 1k
+ren drv_en en 1k
 rbank bankp bank 1k
 
 xtop carrier en bank drain x o vdrv 0 rb_top
@@ -32,12 +70,32 @@ rload rf 0 50
 .param rpar = {wc*rb_lms/20 + 50/(1 + kcm*kcm)}
 .meas tran ql_loaded param='wc*rb_l0/(rpar+wc*rb_l0/20)'
 
+* only what the control section reads
+.save v(vdrv) v(rf) v(drain) v(xtop.gsw) v(xtop.vcas) v(vpa) i(vpa) i(vdrv) v(xtop.xcore.mid)
++ v(xtop.xcore.db) v(xtop.gd) v(xtop.xlb.t) v(xtop.xlb.g1) v(xtop.xlb.m) v(xtop.xlb.g2) v(x)
++ v(xtop.xlb.pw1) v(xtop.xlb.dnw1) v(xtop.xlb.pw2) v(xtop.xlb.dnw2) v(xtop.xcore.dbm) v(xtop.xlb.n1)
++ v(xtop.xlb.n2) v(xtop.xlb.vhi) v(en) v(rfph)
 .options method=gear reltol=1e-4
-.tran 0.5p {tstop} 0 1p
+.tran {tidle} {tstop}
 
 .control
 set num_threads=1
+* Until drv_en nothing moves, but with the default charge floor (chgtol 1e-14) the step control
+* follows the solver's own microvolt noise at steps near 15 ps; a floor of 1e-12 lets it take tidle.
+* At the marker the default returns: the RF part runs on error control alone (trtol 1, as ngspice
+* sets it for a deck with XSPICE devices), checked once against the fine-step deck (tmax 1p) in
+* runs/pa_idle_step.txt.
+option chgtol=1e-12
+stop when v(rfph) > 0.5
 run
+delete all
+option chgtol=1e-14
+resume
+* drv_en at the driver's pin (mid swing), printed in ns
+let vmid = 0.5*v(vdrv)[0]
+meas tran t_en when v(en)=$&vmid rise=1
+let drv_en_ns = 1e9*t_en
+print drv_en_ns
 * VECTORS FOR MEAS/PA_POST.TCL
 let v_rf = v(rf)
 let v_drain = v(drain)

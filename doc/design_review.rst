@@ -297,9 +297,11 @@ whole-circuit transients gave B1-B8 and the revised operating point, and a furth
    * - B9
      - With rb_ctrl in bench pa the idle time would run at the RF step.
      - serious
-     - For step 3, with the controller.
-     - pa run time, CI time
-     - no (pending)
+     - The carrier rests low until 1 ns before drv_en and the run takes 4-ns steps with a charge floor
+       of 1e-12 until 2 ns before it; the RF part runs on error control. At tt: 67.8 s a run against
+       74.7 s for the deck without the controller, figures within 0.005 dB and 0.03 point.
+     - runs/pa_idle_step.txt; CI time in runs/ci_time.txt
+     - yes
    * - B10
      - A pd pulse shorter than a clock is never seen by the synchroniser.
      - serious

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module rb_ctrl #(
-    parameter int WAIT = 100  // 2 us at 50 MHz (bank terminals settle in 0.4 us at ss_cold)
+    parameter int WAIT = 100  // 2 us at 50 MHz; bank terminals relax in about 0.4 us (estimate)
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -1,0 +1,167 @@
+# make model-sweep: bench model at every corner, then rb_pa over VPA from each corner's parameter file.
+# Recorded, never in CI.
+#
+#   tclsh benches/model_sweep.tcl ?-config FILE? ?-jobs N? ?-points N?
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root benches simpool.tcl]
+source [file join $root benches model_blocks.tcl]
+
+set options [simpool::options {-config signoff/rose_band.toml -jobs 2 -points 13} $argv \
+    "tclsh benches/model_sweep.tcl ?-config FILE? ?-jobs N? ?-points N?"]
+set config [dict get $options -config]
+set points [dict get $options -points]
+set corners {tt ss_hot ss_cold ff_hot ff_cold_lowdrv}
+set vpa_lo 1.35
+set vpa_hi 1.65
+set out build/model/sweep
+
+proc fail {message} {
+    puts stderr "model-sweep: $message"
+    exit 1
+}
+
+foreach tool {signoff gnuplot iverilog vvp} {
+    if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
+}
+
+# the sources that the runs read must not change under them
+proc sources_sum {} {
+    set files [concat benches/pa.sp benches/model.tcl benches/model_blocks.tcl meas/pa_post.tcl model/rb_pa.sv \
+        model/rb_pa_run.sv [lsort [glob spice/*.spice]] [lsort [glob -nocomplain rtl/*.sv]]]
+    return [lindex [exec md5sum {*}$files | md5sum] 0]
+}
+
+# 1. BENCH MODEL AT EVERY CORNER, BOTH BANDS
+set started [clock seconds]
+set sum [sources_sum]
+file delete -force $out
+set jobs {}
+foreach corner $corners {
+    lappend jobs $corner model [list signoff sim $config model --corner $corner --at band=0,1 \
+        --out [file join $out $corner]]
+}
+set results [simpool::run $jobs [dict get $options -jobs]]
+
+# every figure of one run of bench model, from its command log
+proc run_figures {folder} {
+    set log [file join $folder command.log]
+    if {![file readable $log]} { return {} }
+    set figures [dict create]
+    foreach line [split [blocks::read_file $log] \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+set agreement {}
+set fails {}
+set params [dict create]
+foreach corner $corners {
+    lassign [dict get $results $corner] status output
+    foreach band {0 1} {
+        set folder [file join $out $corner spec model ${corner}_band_$band.0]
+        set f [run_figures $folder]
+        set names {pout_err_db model_pout_dbm tr_pout_dbm model_eff_pct tr_eff_pct model_pdc_mw tr_pdc_mw model_von_pct tr_von_pct}
+        set missing [lmap n $names { expr {[dict exists $f $n] ? [continue] : $n} }]
+        if {[llength $missing]} {
+            lappend fails "$corner band $band: no [join $missing {, }] (signoff exit $status): [simpool::reason $output]"
+            continue
+        }
+        lappend agreement [format "%-15s b%d  pout_err_db=%.3f  Pout model %.2f / transistors %.2f dBm  eff %.1f / %.1f %%  Pdc %.1f / %.1f mW  turn-on %.1f / %.1f %%" \
+            $corner $band {*}[lmap n $names { dict get $f $n }]]
+        if {$band == 0} {
+            set file [file join $folder rb_pa_params.txt]
+            if {![file readable $file]} { lappend fails "$corner: no parameter file $file" }
+            dict set params $corner $file
+        }
+    }
+}
+if {[llength $fails]} { fail [join $fails \n] }
+if {[sources_sum] ne $sum} { fail "a source of the runs (benches/pa.sp, spice/, rtl/, the model) changed while they ran" }
+
+# 2. THE MODEL OVER VPA, BOTH BANDS, AT EACH CORNER'S VDRV AND TEMPERATURE (the corners at once)
+set rows {}
+set running {}
+foreach corner $corners {
+    set file [dict get $params $corner]
+    set ref [dict create]
+    foreach line [split [blocks::read_file $file] \n] {
+        if {[regexp {^(ref_vdd|ref_temp_c) (\S+)$} $line -> name value]} { dict set ref $name $value }
+    }
+    if {[dict size $ref] != 2} { fail "$file lacks ref_vdd or ref_temp_c" }
+    set dir [file join $out $corner sweep]
+    file mkdir $dir
+    if {[catch {blocks::model_start $root $dir $file 0 $vpa_lo [dict get $ref ref_vdd] \
+            [dict get $ref ref_temp_c] [list $vpa_lo $vpa_hi $points]} channel]} {
+        fail "model at $corner: $channel"
+    }
+    lappend running $corner $channel $dir
+}
+set errors {}
+foreach {corner channel dir} $running {
+    if {[catch {blocks::model_finish $channel $dir [list $vpa_lo $vpa_hi $points]} sweep]} {
+        lappend errors "model at $corner: $sweep"
+        continue
+    }
+    foreach row $sweep {
+        lappend rows [format "%s,%d,%.4f,%.4f,%.3f,%.2f,%.2f" $corner [dict get $row band] [dict get $row vpa] \
+            [dict get $row pout_dbm] [dict get $row eff_pct] [dict get $row pdc_mw] [dict get $row von_pct]]
+    }
+}
+if {[llength $errors]} { fail [join $errors \n] }
+
+# 3. RECORDS
+set when [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1]
+blocks::write_file runs/model_sweep.csv [join [concat \
+    [list "# generated by benches/model_sweep.tcl (make model-sweep), $when UTC: model/rb_pa.sv over VPA in both bands at each corner's VDRV and temperature, from the parameter file of bench model's block runs at that corner ($config)" \
+        "corner,band,vpa_v,pout_dbm,eff_pct,pdc_mw,von_pct"] $rows] \n]\n
+simpool::record runs/model_agreement.txt \
+    "Bench model at every corner and band: the real-number model (model/rb_pa.sv) from the corner's block runs against the whole circuit on transistors (benches/pa.sp), extracted rb_core (make model-sweep)." \
+    $started ", [llength $agreement] runs." \
+    [list [list "Command: signoff sim $config model --corner C --at band=0,1 (row model_agreement: pout_err_db at most 1 dB)"] \
+        $agreement]
+file copy -force [dict get $params tt] runs/model_params_tt.txt
+
+# 4. THE PICTURE
+set plot [file join $out model_sweep.gp]
+set data [file join $out model_sweep.dat]
+# one block per corner and band, for gnuplot's index
+set blocks_text {}
+foreach corner $corners {
+    foreach band {0 1} {
+        set block [lmap r $rows { expr {[string match "$corner,$band,*" $r] ? [join [lrange [split $r ,] 2 4] " "] : [continue]} }]
+        lappend blocks_text "# $corner band $band\n[join $block \n]"
+    }
+}
+blocks::write_file $data "[join $blocks_text \n\n\n]\n"
+set curves {}
+set index 0
+set colours {tt #000000 ss_hot #c03020 ss_cold #2060c0 ff_hot #e08000 ff_cold_lowdrv #20a040}
+foreach corner $corners {
+    foreach band {0 1} {
+        lappend curves [list $index $corner $band [dict get $colours $corner] [expr {$band ? 2 : 1}]]
+        incr index
+    }
+}
+set gp "set terminal pngcairo size 900,380 font 'sans,9'
+set output 'doc/model_sweep.png'
+set multiplot layout 1,2 title 'rb_pa model against VPA (runs/model_sweep.csv): solid 2.4 GHz, dashed 1.95 GHz' noenhanced
+set grid
+set xlabel 'VPA (V)'
+set key top left font ',8' noenhanced
+set ylabel 'Pout (dBm)'
+"
+append gp "plot [join [lmap c $curves { lassign $c i corner band colour dash; format "'%s' index %d using 1:2 with lines lw 1.5 dt %d lc rgb '%s' title '%s b%d'" $data $i $dash $colour $corner $band }] {, }]\n"
+append gp "set ylabel 'overall efficiency (%)'\nunset key\n"
+append gp "plot [join [lmap c $curves { lassign $c i corner band colour dash; format "'%s' index %d using 1:3 with lines lw 1.5 dt %d lc rgb '%s' notitle" $data $i $dash $colour }] {, }]\n"
+append gp "unset multiplot\n"
+blocks::write_file $plot $gp
+if {[catch {exec gnuplot $plot 2>@1} message]} { fail "gnuplot: $message" }
+if {![file exists doc/model_sweep.png] || [file size doc/model_sweep.png] == 0} { fail "gnuplot wrote no doc/model_sweep.png" }
+
+puts [join $agreement \n]
+puts "model-sweep: runs/model_agreement.txt, runs/model_sweep.csv ([llength $rows] points), doc/model_sweep.png, runs/model_params_tt.txt"

@@ -236,3 +236,18 @@ are in the history.
     50 MHz where 2 us is needed. Bench logic's case band_pulse_one_clock_transmitting failed at both
     clocks. Fix: the band change that drops ready also clears the counter (rtl/rb_ctrl.sv), and the case
     passes at 10 and 50 MHz.
+
+## Bench pa with the controller
+
+37. **Bench pa stopped with time going back past Icarus.** With rb_ctrl in bench pa through d_cosim and
+    the controller's output delay at 100 ps, ss_hot and ff_hot stopped in band 1. d_cosim passes on an
+    output that the accepted step has passed by less than the output delay; otherwise it cuts the step
+    back to it, and when that shorter step also failed, ngspice stepped back past a time Icarus had
+    reached. Fix: the output delay (5 ns) exceeds the largest step (4 ns) while the controller waits
+    (benches/pa.sp); every corner runs to the end in both bands (runs/model_agreement.txt).
+
+38. **The idle wait ran at a 15-ps step.** With the carrier held low until drv_en, ngspice still took
+    steps near 15 ps through the 2 us of the controller's wait: with the default charge floor (chgtol
+    1e-14) the step control followed the solver's own microvolt noise. Fix: chgtol 1e-12 until 2 ns
+    before drv_en, then the default again; the run at tt takes 12 s to that point and 67.8 s in all
+    (runs/pa_idle_step.txt).
