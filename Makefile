@@ -91,11 +91,12 @@ model-sweep: layout rtl
 	$(TCLSH) benches/model_sweep.tcl -config $(MODEL_CONFIG) -jobs 2
 
 # the datasheet's source: the values of the last signoff run, with that run named
-VALUES := build/signoff/rose_band/spec/values.csv
+VALUES ?= build/signoff/rose_band/spec/values.csv
+VALUES_RUN ?= make test
 .PHONY: values datasheet
 values:
 	@test -s $(VALUES) || { echo "make values: no $(VALUES); run make test first" >&2; exit 1; }
-	{ echo "# copied by make values from $(VALUES): signoff run $(CONFIG) (make test), $$(date -u -r $(VALUES) '+%Y-%m-%d %H:%M') UTC"; \
+	{ echo "# signoff run $(CONFIG) ($(VALUES_RUN)), $$(date -u -r $(VALUES) '+%Y-%m-%d %H:%M') UTC; copied by make values"; \
 	  cat $(VALUES); } > runs/signoff_values.csv
 
 # bench pa at tt for the waveforms; exit 1 is a missed row, which the datasheet states

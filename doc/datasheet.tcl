@@ -31,25 +31,21 @@ proc spit {path text} {
 # key = value lines only, which is all these files hold.
 proc tables {path kind} {
     set out {}
-    set current ""
+    set in 0
     foreach line [split [slurp $path] \n] {
         set line [string trim $line]
-        if {[regexp {^\[\[(\w+)\]\]} $line -> name]} {
-            if {$current ne ""} { lappend out $current }
-            set current [expr {$name eq $kind ? [dict create] : ""}]
-            continue
-        }
         if {[string match {\[*} $line]} {
-            if {$current ne ""} { lappend out $current }
-            set current ""
+            if {$in} { lappend out $current }
+            set in [expr {[regexp {^\[\[(\w+)\]\]} $line -> name] && $name eq $kind}]
+            set current [dict create]
             continue
         }
-        if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+        if {!$in || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
         regsub {\s+#.*$} $value "" value
         if {[regexp {^"(.*)"$} $value -> inner]} { set value $inner }
         dict set current $key $value
     }
-    if {$current ne ""} { lappend out $current }
+    if {$in} { lappend out $current }
     return $out
 }
 
@@ -103,11 +99,19 @@ proc fmt {x} {
     return [format %.3g $x]
 }
 
+# the view: signoff names a run "schematic" unless every listed cell is extracted, so a drawn cell is
+# read from the configuration
+set drawn [lmap c [tables signoff/rose_band.toml cell] {
+    expr {[dict exists $c layout] ? [dict get $c name] : [continue]}
+}]
 proc tag {netlists row} {
+    global drawn
+    if {[string match logic* $row]} { return "RTL" }
+    if {[string match flow* $row]} { return "routed" }
     set kinds [lsort -unique $netlists]
-    if {[string match model_* $row]} { return "model vs $kinds" }
-    if {[string match logic* $row] || [string match flow* $row]} { return "RTL / routed" }
-    return [join $kinds ", "]
+    if {$kinds eq "schematic" && [llength $drawn]} { set kinds "extracted [join $drawn {, }], rest schematic" }
+    if {[string match model_* $row]} { return "model vs transistors ($kinds)" }
+    return $kinds
 }
 
 # PENDING
@@ -218,7 +222,7 @@ foreach {band file} {0 runs/ab_sweep_2g4.csv 1 runs/ab_sweep_1g95.csv} {
     spit [file join $work sweep_b$band.dat] $out
 }
 append gp "set output 'doc/sweep_trade.png'\nset size 1,1\n"
-append gp "set xlabel 'turn-on share at tt (%)'\nset ylabel 'overall efficiency at ss\\_hot (%)'\nset key bottom left\n"
+append gp "set xlabel 'turn-on share at tt (%)'\nset ylabel 'overall efficiency at ss\\_hot (%)'\nset key top left\n"
 append gp "plot '$work/sweep_b0.dat' u 1:2 w p pt 7 t '2.4 GHz', '$work/sweep_b1.dat' u 1:2 w p pt 5 t '1.95 GHz', 25 w l dt 2 t 'limit'\n"
 spit [file join $work plots.gp] $gp
 if {[catch {exec gnuplot [file join $work plots.gp] 2>@1} message]} { fail "gnuplot: $message" }
@@ -227,7 +231,7 @@ if {[catch {exec gnuplot [file join $work plots.gp] 2>@1} message]} { fail "gnup
 set modelcsv runs/model_sweep.csv
 set modeltext ""
 if {[file exists $modelcsv] && [file exists doc/model_sweep.png]} {
-    set modeltext "![Pout and overall efficiency against VPA, model](model_sweep.png)\n\n"
+    set modeltext "!\[Pout and overall efficiency against VPA, model\](model_sweep.png)\n\n"
     append modeltext "Model, `make model-sweep` ($modelcsv): Pout and overall efficiency against the drain supply,\n"
     append modeltext "with each corner's parameters from block runs of the extracted core and the driver.\n"
 } else {

@@ -8,11 +8,15 @@ capacitance Cj0/(1+v/Vbi)^m as most of the shunt capacitance, a finite DC-feed c
 A = f0/f and B = C0/Cj0 found per band by a two-variable sweep that minimises v_s*i_cs at turn-on. One
 band pin switches MIM banks on the drain and across C0; a power-down pin holds the driver low.
 
-This is step 2: the revised operating point on transistors at every corner, with rb_core drawn in Magic
-and its extracted netlist in every bench. Every corner of bench pa runs to the end in both bands, and
-Pout is met at every corner in both bands, as are the typical-corner rows and every stress row. Band 1
-misses overall efficiency at the slow corners (22.6% and 24.5% against 25%), and the turn-on share is
-far over its limit. Every such row and every part not built stands in `signoff/pending`.
+A small controller, rb_ctrl (synthesisable SystemVerilog, routed on sky130hd), sequences power-down, the
+band change and the driver enable from a clock of up to 50 MHz. A real-number SystemVerilog model,
+rb_pa, gives Pout and overall efficiency against band, VPA, VDRV and temperature from block runs of the
+extracted core and the driver. The datasheet is `doc/datasheet.md`.
+
+Pout is met at every corner in both bands, as are the typical-corner rows, every stress row, the model's
+agreement and the logic and flow rows. Band 1 misses overall efficiency at the slow corners (22.6% and
+24.5% against 25%), and the turn-on share is far over its limit. Every such row, and every part not
+built, stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -22,22 +26,23 @@ far over its limit. Every such row and every part not built stands in `signoff/p
  carrier -50R-+-> rb_driver --gsw--> +------ rb_core (drawn) -----+ Lc = L0/H (lumped, Q 20, H 7)
  (0..VDRV)      NAND + 3 inverters,  | M1 nfet_01v8 1200 um       |
                 stuck-high guard     | M2 g5v0d10v5 9600 um (vcas)|
-                     ^ en            | drain bank: 2 MIM + switch +-- drain
- pd (en = NOT pd) ---+               +----------------------------+     |
- band ------> rb_bankdrv --gd--> drain bank switch                      = C0 0.85 pF || rb_lbank
-                          \--gl--> rb_lbank (3 MIMs toward the drain,   |  (x biased by the bank, 50k;
-                                   2 deep-n-well switches toward x,     |   deep n-wells from a peak
-                                   deep n-wells on a drain peak         |   detector on the drain)
-                                   detector)                            x
- rb_bias: 64 res_high_po units, 63/64 VDRV + 100 pF MIM -> vcas         L0 3.49 nH (Q 20, loaded Q 4.9)
-                                                                        o
-                                                                        L 1.37 nH (series, Q 20)
+                     ^ drv_en        | drain bank: 2 MIM + switch +-- drain
+ pd ------> rb_ctrl -+               +----------------------------+     |
+ band ----> (RTL, 100-clock wait)                                       = C0 0.85 pF || rb_lbank
+ clk, rst_n ->  |                                                       |  (x biased by the bank, 50k;
+                +--bank--> rb_bankdrv --gd--> drain bank switch         |   deep n-wells from a peak
+                                 \--gl--> rb_lbank (3 MIMs,             |   detector on the drain)
+                                          2 deep-n-well switches,       x
+                                          n-wells on a drain peak       L0 3.49 nH (Q 20, loaded Q 4.9)
+                                          detector)                     o
+ rb_bias: 64 res_high_po units, 63/64 VDRV + 100 pF MIM -> vcas         L 1.37 nH (series, Q 20)
                                                                         = 20 pF DC block
                                                                         rf ---+--- 50 ohm load
                                                                               = 3.28 pF (shunt)
 ```
 
 Blocks (one file each in `spice/`): `rb_driver`, `rb_core`, `rb_bias`, `rb_lbank`, `rb_bankdrv`;
+`rtl/rb_ctrl.sv` the controller; `model/rb_pa.sv` the model;
 `rb_top.spice` wires them with the pads and trunks outside the core; `rb_network.spice` is the lumped
 network; `rb_banks.spice` holds the picked H, C0 and load-bank MIM side. `layout/rb_core.tcl` draws the
 core (picture below).
@@ -46,29 +51,37 @@ core (picture below).
 
 ## Results
 
-Bench pa with the extracted rb_core (Magic, capacitance only) and the other blocks as schematics, one
-run per corner and band without mismatch (runs/corners.txt, `make corners`, which runs `signoff sim
-signoff/rose_band.toml pa --corner C --at band=B --samples 0`, 2026-12-23, this machine). Band 0 is
-2.4 GHz, band 1 is 1.95 GHz. CI's `signoff run` makes the same runs and adds the mismatch samples.
+From CI's `signoff run signoff/rose_band.toml` on a clean clone with an empty HOME (2026-12-24 05:06
+UTC, this machine, 8 cores; its values in runs/signoff_values.csv, copied by `make values`). Bench pa
+and bench model ran the whole circuit with the extracted rb_core (Magic, capacitance only) and the
+other blocks as schematics, one run per corner and band, and bench pa 8 mismatch samples at tt. Band 0
+is 2.4 GHz, band 1 is 1.95 GHz. `doc/datasheet.md` lists every row with its margin.
 
 | row | limit | band | tt | ss_hot | ss_cold | ff_hot | ff_cold_lowdrv | status |
 |---|---|---|---|---|---|---|---|---|
-| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 16.20 | 13.68 | 16.09 | 17.44 | 17.42 | met |
-| | | 1 | 16.31 | 13.47 | 15.74 | 17.16 | 17.43 | met |
-| eff_overall | >= 25 % | 0 | 27.7 | 25.0 | 32.2 | 26.2 | 35.0 | met |
-| | | 1 | 31.7 | 22.6 | 24.5 | 30.9 | 36.8 | pending |
-| von_ratio | <= 15 % | 0 | 83.5 | 82.2 | 75.6 | 85.9 | 67.4 | pending |
-| | | 1 | 37.3 | 27.4 | 21.9 | 45.4 | 20.3 | pending |
+| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 16.20 | 13.68 | 16.08 | 17.44 | 17.42 | met |
+| | | 1 | 16.30 | 13.46 | 15.73 | 17.16 | 17.43 | met |
+| eff_overall | >= 25 % | 0 | 27.66 | 24.99 | 32.20 | 26.14 | 34.97 | pending (ss_hot, by 0.01) |
+| | | 1 | 31.71 | 22.56 | 24.52 | 30.84 | 36.76 | pending |
+| von_ratio | <= 15 % | 0 | 83.4 | 82.2 | 75.6 | 85.9 | 67.2 | pending, out of reach |
+| | | 1 | 37.4 | 27.5 | 22.0 | 45.4 | 20.4 | pending, out of reach |
 | vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | met |
-| vdg_thick | <= 5.5 V | 0 / 1 | 3.87 / 2.57 | 3.25 / 1.74 | 3.78 / 2.58 | 4.28 / 3.02 | 3.93 / 3.24 | met |
-| vmim (project row) | <= 5 V | 0 / 1 | 1.91 / 2.22 | 1.61 / 1.68 | 1.98 / 2.12 | 2.30 / 2.56 | 2.46 / 2.71 | met (4.05 V at most in bench robust, schematic core) |
-| pdc_total | <= 220 mW | 0 / 1 | 150.7 / 134.6 | | | | | met |
+| vdg_thick | <= 5.5 V | 0 / 1 | 3.87 / 2.56 | 3.25 / 1.73 | 3.78 / 2.58 | 4.28 / 3.02 | 3.93 / 3.23 | met |
+| vmim (project row) | <= 5 V | 0 / 1 | 1.91 / 2.22 | 1.61 / 1.68 | 1.98 / 2.12 | 2.30 / 2.56 | 2.46 / 2.72 | met (4.05 V at most in bench robust, schematic core) |
+| pdc_total | <= 220 mW | 0 | 150.6 | | | | | met |
 | h2 (stretch) | <= -30 dBc | 0 / 1 | -40.4 / -30.4 | | | | | met |
 | eff_typ (stretch) | >= 35 % | 0 / 1 | 27.7 / 31.7 | | | | | missed |
+| model_agreement: \|model - transistors\| | <= 1 dB | 0 / 1 | 0.17 / 0.14 | 0.20 / 0.21 | 0.26 / 0.32 | 0.12 / 0.18 | 0.27 / 0.24 | met (model) |
+| logic_bench: failures | 0 | | 0 of 38 cases | | | | | met (RTL) |
+| logic_reset: unknown outputs | 0 | | 0 | | | | | met (RTL) |
+| flow_setup / flow_hold | >= 0 ns | | 10.475 / 0.156 | | | | | met (routed, sky130hd) |
+| flow_violations | 0 | | 0 | | | | | met (routed) |
 
-Mismatch (8 fixed-seed samples at tt, CI's `signoff run signoff/rose_band.toml` on a clean clone,
-2026-12-23 21:45 UTC, this machine): band 0 gives 16.17-16.23 dBm and turn-on at 82.4-84.5%, band 1 16.29-16.32 dBm and
-35.6-39.0%, so pout_mismatch is met and von_mismatch is not.
+Mismatch (the same run, 8 fixed-seed samples at tt): band 0 gives 16.16-16.23 dBm and turn-on at
+82.3-84.4%, band 1 16.29-16.32 dBm and 35.7-39.1%, so pout_mismatch is met and von_mismatch is not.
+The model (`make model-sweep`, runs/model_agreement.txt, the same figures) comes within 0.12-0.32 dB
+of the transistors at every corner and band; its efficiency is within 0.6-4.7 points, and it gives
+Pout and efficiency against VPA in runs/model_sweep.csv (doc/model_sweep.png).
 
 rb_core alone (`signoff run signoff/rb_core.toml`): DRC clean, LVS match, 34,849 um2, 1.30 pF between
 drain and mid in the extraction, the layout fault caught by LVS. In the same CI run its bench core
@@ -94,23 +107,31 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
-CI (`.ci/run`, which runs `bash setup.sh && make test`) took 503 s on a clean clone with an empty
-HOME on this machine's 8 cores (runs/ci_time.txt), ending SIGNOFF PASS for rb_core and SIGNOFF OPEN for
-rose_band. Pinned to 2 cores (`taskset -c 0,1`), the same clean-clone run took 1780 s.
+CI (`.ci/run`, which runs `bash setup.sh && make test`) took 900 s on a clean clone with an empty
+HOME on this machine's 8 cores (2026-12-24, runs/ci_time.txt), ending SIGNOFF PASS for rb_core and
+SIGNOFF OPEN for rose_band. @TWO_CORES@ One bench pa run takes 67.8 s of one core at tt
+(runs/pa_idle_step.txt): 12 s for the controller's 2-us wait at a coarse step, the rest for 26 carrier
+periods.
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
 committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick on
 the extracted core; recorded, never in CI), `make corners` (bench pa at every corner and band,
 runs/corners.txt), `make iv` and `make iv-drawn` (DC Id-Vd, drain capacitance and mA per pF of the
 core at every corner, schematic and drawn), `make bound` (band 0 with an ideal switch, doc/analysis.md),
-`make crossings` and `make robust` (recorded block and whole-circuit runs; see `runs/README.md`).
+`make crossings` and `make robust` (recorded block and whole-circuit runs; see `runs/README.md`),
+`make model-sweep` (bench model at every corner and the model against VPA, recorded), `make rtl`
+(rb_ctrl for Icarus), `make values` (signoff's values into runs/signoff_values.csv) and
+`make datasheet` (doc/datasheet.md and its plots, from runs/ and a bench pa run at tt).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. `signoff run signoff/rose_band.toml` judges
 every row of the specification (the locked limits in `signoff/rose_band.limits.toml`) from the benches,
 with the extracted core; `signoff run signoff/rb_core.toml` judges the drawn core alone: DRC, LVS,
-extraction, its row core_vdg_thick, and a planted layout fault (`tests/faults/`).
+extraction, its row core_vdg_thick, and a planted layout fault (`tests/faults/`). The planted faults of
+rose_band are a logic slip (pd only through the synchroniser, caught by bench logic) and two circuit
+slips (the load bank's gate fed from the wrong stage, and rb_bias's top unit typed ten times long,
+which moves the model's block runs), each caught by pout_typ.
 Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list `signoff/pending`, which CI prints: it is the one list of what is not met or not built.
 
@@ -120,8 +141,12 @@ the pending list `signoff/pending`, which CI prints: it is the one list of what 
   `benches/core.sp` the core's bench; the other benches are block and recorded benches (design
   configurations `benches/blocks.toml`, `benches/crossings.toml` and `benches/drawn.toml`, not sign-off
   configurations).
+- `rtl/rb_ctrl.sv` the controller, `benches/logic/` its self-checking bench and reset test,
+  `flow/rb_ctrl/` its flow settings on sky130hd (`benches/flow.tcl`); `model/rb_pa.sv` the real-number
+  model, `benches/model.tcl` its bench.
 - `meas/` the efficiency measurement (Tcl, product code), `tests/` its tcltest tests, `tests/cases/`
   their inputs, `tests/faults/` planted faults.
 - `sweep/` the A/B sweep and its session runner; `runs/` recorded runs (see `runs/README.md`).
 - `signoff/` the two configurations, the locked limits and the pending list.
-- `doc/design_review.rst` the review's findings and what covers each; `doc/failures.md` design failures.
+- `doc/design_review.rst` the review's findings and what covers each; `doc/failures.md` design failures;
+  `doc/datasheet.md` the datasheet (generated by `doc/datasheet.tcl`).

@@ -102,8 +102,9 @@ or the DC row (C).
 
 ## Efficiency at the slow corners (row eff_overall)
 
-The picked point (make sweep, H 7, C0 0.85 pF, lb_c_w 32) meets 25% overall everywhere in band 0
-(25.0% at ss_hot) and misses it in band 1 at ss_hot (22.6%) and ss_cold (24.5%, runs/corners.txt).
+The picked point (make sweep, H 7, C0 0.85 pF, lb_c_w 32) misses 25% overall in band 1 at ss_hot
+(22.6%) and ss_cold (24.5%), and in band 0 at ss_hot by 0.01 point (24.99%, runs/signoff_values.csv,
+which runs/corners.txt rounds to 25.0%); band 0 meets it at every other corner.
 
 In band 0 the network itself allows little more. With an ideal switch of the ss_hot on-resistance the
 network gives 33.9% drain efficiency and 17.2 dBm (bench bound above); with bench pa's 20 mW of driver
