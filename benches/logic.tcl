@@ -1,6 +1,3 @@
-# Benches logic and logic_reset: rb_ctrl in Icarus, one figure after the bench completes.
-#   tclsh benches/logic.tcl bench|reset
-
 set root [pwd]
 set which [lindex $argv 0]
 # top, sources (the last a data file where the bench reads one), plusargs, completion line, figure,

@@ -1,7 +1,3 @@
-# Bench model: rb_pa against the transistors at one corner and band (a command bench of signoff).
-# Its block runs and its whole-circuit run read $SIGNOFF_NETLIST, so rb_core is its extraction.
-# -blocks-only: the parameter file alone.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir model_blocks.tcl]

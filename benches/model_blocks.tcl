@@ -1,7 +1,3 @@
-# The block runs of bench model, the model's parameter file, the model's run in Icarus and the
-# whole-circuit run of bench pa's deck; used by benches/model.tcl and benches/model_sweep.tcl.
-# Every procedure raises an error (return -code error) on a failed simulation or an unread number.
-
 namespace eval ::blocks {
     # the project's root (this file is in benches/)
     variable root [file dirname [file dirname [file normalize [info script]]]]

@@ -1,8 +1,3 @@
-# make model-sweep: bench model at every corner, then rb_pa over VPA from each corner's parameter file.
-# Recorded, never in CI.
-#
-#   tclsh benches/model_sweep.tcl ?-config FILE? ?-jobs N? ?-points N?
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root benches simpool.tcl]
