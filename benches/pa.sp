@@ -21,8 +21,10 @@
 * clock edge to the en pin at mid swing: the output delay and half the bridge's edge
 .param tq = {tlogic + 75p}
 .param ten = {1.5*tclk + (nwait + 2 + band)*tclk + tq}
-* carrier from 1 ns before drv_en; 26 periods after it
-.param tstop = {ten + 26*tp}
+* carrier from 1 ns before drv_en; nper periods after it (benches/drawn.toml's settle runs longer)
+.param nper = 26
+.param nrun = {nper}
+.param tstop = {ten + nrun*tp}
 * The step control changes 2 ns before drv_en (see .control), when this marker crosses 0.5 V.
 vrfph rfph 0 pwl(0 0 {ten-2n} 0 {ten-2n+10p} 1)
 rrfph rfph 0 1k
@@ -101,6 +103,10 @@ let v_rf = v(rf)
 let v_drain = v(drain)
 let v_gsw = v(xtop.gsw)
 let v_vcas = v(xtop.vcas)
+* slow nodes, for the settling run
+let v_x = v(x)
+let v_vhi = v(xtop.xlb.vhi)
+let v_dbm = v(xtop.xcore.dbm)
 let vs_vpa = v(vpa)
 let is_vpa = i(vpa)
 let vs_vdrv = v(vdrv)
@@ -139,6 +145,6 @@ let st_mim_lb3 = abs(v(xtop.xlb.n2) - v(xtop.xlb.t))
 let st_mim_dn1 = abs(v(xtop.xlb.dnw1) - v(vdrv))
 let st_mim_dn2 = abs(v(xtop.xlb.dnw2) - v(vdrv))
 let st_mim_hi = abs(v(xtop.xlb.vhi) - v(vdrv))
-write pa.raw v_rf v_drain v_gsw v_vcas vs_vpa is_vpa vs_vdrv is_vdrv st_thin_m1 st_thick_m2 st_thick_mdb st_mim_cd1 st_mim_cd2 st_mim_bias st_thick_lb1t st_thick_lb1m st_thick_lb2m st_thick_lb2b st_lbvgs_1t st_lbvgs_1m st_lbvgs_2m st_lbvgs_2b st_pwdn_1 st_pwdn_2 st_pwdn_j1t st_pwdn_j1m st_pwdn_j2m st_pwdn_j2b st_pwdn_s1 st_pwdn_s2 st_mim_lb1 st_mim_lb2 st_mim_lb3 st_mim_dn1 st_mim_dn2 st_mim_hi
+write pa.raw v_rf v_drain v_gsw v_vcas v_x v_vhi v_dbm vs_vpa is_vpa vs_vdrv is_vdrv st_thin_m1 st_thick_m2 st_thick_mdb st_mim_cd1 st_mim_cd2 st_mim_bias st_thick_lb1t st_thick_lb1m st_thick_lb2m st_thick_lb2b st_lbvgs_1t st_lbvgs_1m st_lbvgs_2m st_lbvgs_2b st_pwdn_1 st_pwdn_2 st_pwdn_j1t st_pwdn_j1m st_pwdn_j2m st_pwdn_j2b st_pwdn_s1 st_pwdn_s2 st_mim_lb1 st_mim_lb2 st_mim_lb3 st_mim_dn1 st_mim_dn2 st_mim_hi
 .endc
 .end
