@@ -26,14 +26,14 @@ proc ::pa_post::fail {message} {
 # options over environment defaults
 proc ::pa_post::options {argv} {
     variable carrier
-    set opt [dict create -raw "" -freq "" -periods 10]
+    set opt [dict create -raw "" -freq "" -periods 10 -drift 0]
     if {[llength $argv] % 2} {
-        fail "usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N?"
+        fail "usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N? ?-drift 0|1?"
     }
     foreach {key value} $argv {
         if {![dict exists $opt $key]} {
             fail "unknown option \"$key\"\
-                (usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N?)"
+                (usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N? ?-drift 0|1?)"
         }
         dict set opt $key $value
     }
@@ -62,11 +62,49 @@ proc ::pa_post::options {argv} {
         fail "-periods must be a whole number from 1 to 100000, not \"$n\""
     }
     dict set opt -periods [scan $n %d]
+    if {[dict get $opt -drift] ni {0 1}} {
+        fail "-drift must be 0 or 1, not \"[dict get $opt -drift]\""
+    }
     return $opt
 }
 
+# fundamental power into the load and mean supply power over ts..te
+proc ::pa_post::window_power {vec f ts te} {
+    variable rload
+    set t [dict get $vec time]
+    lassign [rbmeas::window $t [dict get $vec v_rf] $ts $te] tw rf
+    set v1 [rbmeas::harmonic $tw $rf $f 1]
+    set pdc 0.0
+    foreach supply {vpa vdrv} {
+        lassign [rbmeas::window $t [dict get $vec vs_$supply] $ts $te] tw vs
+        lassign [rbmeas::window $t [dict get $vec is_$supply] $ts $te] tw is
+        set pdc [expr {$pdc + [rbmeas::mean $tw [lmap v $vs i $is {expr {-$v * $i}}]]}]
+    }
+    return [list [expr {$v1 * $v1 / (2.0 * $rload)}] $pdc]
+}
+
+# largest change of a stress group's window maximum
+proc ::pa_post::stress_drift {vec ts tm te} {
+    variable stress
+    set t [dict get $vec time]
+    set drift 0.0
+    foreach {prefix figure needed} $stress {
+        set members [rbmeas::group $vec $prefix]
+        if {![dict size $members]} continue
+        set peaks {}
+        foreach {a b} [list $ts $tm $tm $te] {
+            lappend peaks [tcl::mathfunc::max {*}[lmap {name y} $members {
+                lindex [rbmeas::extremes [lindex [rbmeas::window $t $y $a $b] 1]] 1
+            }]]
+        }
+        set change [expr {[lindex $peaks 1] - [lindex $peaks 0]}]
+        if {abs($change) > abs($drift)} { set drift $change }
+    }
+    return $drift
+}
+
 # name value pairs in print order
-proc ::pa_post::figures {rawfile f n} {
+proc ::pa_post::figures {rawfile f n {drift 0}} {
     variable required
     variable stress
     variable von_level
@@ -93,10 +131,11 @@ proc ::pa_post::figures {rawfile f n} {
     set period [expr {1.0 / $f}]
     set tend [lindex $t end]
     set held [expr {($tend - [lindex $t 0]) / $period}]
-    if {$held < $n + $lead_periods - 1e-6} {
-        fail [format "the run holds %.3f periods of %g Hz; the window needs %d whole periods and\
-            the run %d more before it (%d in all)" $held $f $n $lead_periods \
-            [expr {$n + $lead_periods}]]
+    set windows [expr {$drift ? 2 : 1}]
+    if {$held < $windows * $n + $lead_periods - 1e-6} {
+        fail [format "the run holds %.3f periods of %g Hz; %d window(s) need %d whole periods and\
+            the run %d more before them (%d in all)" $held $f $windows [expr {$windows * $n}] \
+            $lead_periods [expr {$windows * $n + $lead_periods}]]
     }
     set tstart [expr {$tend - $n * $period}]
     set tw [rbmeas::slice $t $t $tstart]
@@ -181,12 +220,26 @@ proc ::pa_post::figures {rawfile f n} {
         gsw_duty_pct    $duty \
         vcas_ripple_mv  [expr {1e3 * ($cmax - $cmin)}] \
         periods         $n
+
+    # DRIFT, the last window against the one before
+    if {$drift} {
+        set tprev [expr {$tend - 2 * $n * $period}]
+        lassign [window_power $vec $f $tprev $tstart] p1prev pdcprev
+        if {!($p1prev > 0 && $pdcprev > 0)} {
+            fail "no output or no supply power in the window before the last"
+        }
+        lappend out \
+            drift_pout_db  [expr {10.0 * log10($p1 / $p1prev)}] \
+            drift_eff_pts  [expr {100.0 * ($p1 / $pdc - $p1prev / $pdcprev)}] \
+            drift_stress_v [stress_drift $vec $tprev $tstart $tend]
+    }
     return $out
 }
 
 proc ::pa_post::main {argv} {
     set opt [options $argv]
-    set figs [figures [dict get $opt -raw] [dict get $opt -freq] [dict get $opt -periods]]
+    set figs [figures [dict get $opt -raw] [dict get $opt -freq] [dict get $opt -periods] \
+        [dict get $opt -drift]]
     # Every figure is formatted before the first is printed, to avoid partial output on error.
     set lines {}
     foreach {name value} $figs {

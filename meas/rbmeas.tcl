@@ -312,6 +312,21 @@ proc ::rbmeas::slice {t y ts} {
     return [linsert [lrange $y $i+1 end] 0 $first]
 }
 
+# samples from ts to te, both ends interpolated; returns the times and the values
+proc ::rbmeas::window {t y ts te} {
+    if {!($te > $ts)} {
+        Fail RANGE "window from $ts to $te is empty"
+    }
+    set i [locate $t $te]
+    set tt [lrange $t 0 $i]
+    set yy [lrange $y 0 $i]
+    if {[lindex $tt end] < $te} {
+        lappend tt $te
+        lappend yy [at $t $y $te]
+    }
+    return [list [slice $tt $tt $ts] [slice $tt $yy $ts]]
+}
+
 # INTEGRALS AND HARMONICS
 
 # trapezoid integral

@@ -546,6 +546,35 @@ test rbmeas-2.2 {crossings: rising and falling instants by linear interpolation}
     list [rbmeas::crossings $t $y 0.25 rise] [rbmeas::crossings $t $y 0.25 fall]
 } -result {{0.25 2.25} {1.75 3.75}}
 
+# DRIFT BETWEEN THE LAST TWO WINDOWS
+
+test meas-10.1 {a steady run drifts by nothing} -body {
+    synth [case drift_none.raw] 24 {}
+    set g [figures -raw [case drift_none.raw] -freq 2.4e9 -drift 1]
+    lmap name {drift_pout_db drift_eff_pts drift_stress_v} { expr {abs([dict get $g $name]) < 1e-6} }
+} -result {1 1 1}
+
+# The MIM steps a period after the window's start: the window before ends on that start's sample.
+test meas-10.2 {v_rf up 10 % and a MIM up 0.1 V in the last window: +0.828 dB, +11.29 points, +0.1 V} -body {
+    synth [case drift_step.raw] 24 [list \
+        v(v_rf)     [list {t p} "expr {(\$p >= 14 ? 1.1 : 1.0) * sin(2.0 * $::PI * 2.4e9 * \$t)}"] \
+        v(st_mim_a) {{t p} {expr {$p >= 15 ? 2.1 : 2.0}}}]
+    set g [figures -raw [case drift_step.raw] -freq 2.4e9 -drift 1]
+    list [near [dict get $g drift_pout_db] [expr {20.0 * log10(1.1)}] 1e-3] \
+        [near [dict get $g drift_eff_pts] [expr {100.0 * 0.21 * 0.01 / 0.0186}] 1e-3] \
+        [near [dict get $g drift_stress_v] 0.1 1e-6] [dict exists [figures -raw [case drift_step.raw] -freq 2.4e9] drift_pout_db]
+} -result {1 1 1 0}
+
+test meas-10.3 {21 periods hold no two windows of 10 with their lead: an error, no figure} -body {
+    synth [case drift_short.raw] 21 {}
+    failure {} -raw [case drift_short.raw] -freq 2.4e9 -drift 1
+} -match glob -result {status=1 lines=0 {*2 window(s) need 20 whole periods*22 in all*}}
+
+test meas-10.4 {a bad -drift value: an error} -body {
+    synth [case drift_none.raw] 24 {}
+    failure {} -raw [case drift_none.raw] -freq 2.4e9 -drift yes
+} -match glob -result {status=1 lines=0 {*-drift must be 0 or 1*}}
+
 # SPEED
 
 # time recorded, never checked

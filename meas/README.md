@@ -15,7 +15,7 @@ After bench `pa`, signoff runs `tclsh meas/pa_post.tcl` from the project root wi
 
 By hand, options take the place of the variables:
 
-    tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N?
+    tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N? ?-drift 0|1?
 
 The script prints one figure a line as `name = number` and nothing else on stdout. On any error it
 prints no figure at all, writes `pa_post: error: ...` on stderr and exits with status 1.
@@ -24,7 +24,8 @@ prints no figure at all, writes `pa_post: error: ...` on stderr and exits with s
 
 Figures are taken over the last N whole carrier periods of the run (N = 10 unless `-periods` is
 given), ending at its last time point. The window start is interpolated so that the window spans
-exactly N periods, and the run must hold 2 more periods before it. Stress figures are the exception,
+exactly N periods, and the run must hold 2 more periods before it (with `-drift 1`, 2 more before two
+windows). Stress figures are the exception,
 as they are maxima over the whole run with start-up included.
 
 ## Figures
@@ -48,6 +49,9 @@ In print order:
 | gsw_duty_pct | 100 * time with v_gsw above half swing / window length |
 | vcas_ripple_mv | max - min of v_vcas in the window |
 | periods | N |
+| drift_pout_db | with `-drift 1` (bench pa): pout_dbm of the window less that of the N periods before it |
+| drift_eff_pts | with `-drift 1`: eff_pct of the window less that of the N periods before it |
+| drift_stress_v | with `-drift 1`: of every stress group, the change of its maximum from the N periods before the window to the window, the largest in size |
 
 ngspice gives a source's current into its + terminal, so a supply that delivers power has a positive
 p = -vs * is. A negative mean is taken as a reversed current sign and is an error.
@@ -65,7 +69,7 @@ maximum step sets the accuracy. With steps of at most 1 ps in `tests/cases/sine.
 truncated or garbled file is an error, and so is a NaN or an infinity. The other procedures work on a
 waveform held as a time list and a value list, linear between samples:
 
-- `slice`, `at` for the window and values at an instant
+- `slice`, `window`, `at` for the window and values at an instant
 - `integral`, `mean`, `fourier`, `harmonic`
 - `crossings`, `timeabove`, `risetimes`
 - `extremes`, `worst`, `group` for the stress groups
