@@ -109,7 +109,8 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
 
 CI (`.ci/run`, which runs `bash setup.sh && make test`) took 900 s on a clean clone with an empty
 HOME on this machine's 8 cores (2026-12-24, runs/ci_time.txt), ending SIGNOFF PASS for rb_core and
-SIGNOFF OPEN for rose_band. @TWO_CORES@ One bench pa run takes 67.8 s of one core at tt
+SIGNOFF OPEN for rose_band. Pinned to 2 cores (`taskset -c 0,1`) the same run took 2834 s,
+over the 30-minute aim, which stays open in `signoff/pending`. One bench pa run takes 67.8 s of one core at tt
 (runs/pa_idle_step.txt): 12 s for the controller's 2-us wait at a coarse step, the rest for 26 carrier
 periods.
 
