@@ -19,11 +19,16 @@ set m1_gen {w 10 l 0.15 nf 5 viagb 90 viagt 90 viagl 90 viagr 90}
 set m2_gen {w 20 l 0.5 nf 5 gate_to_diffcont 0.33 diff_extension 0.475 viagb 90 viagt 90 viagl 90 viagr 90}
 dict set unit m1 [dict create hw 5.0 strips {-1.2 -0.72 -0.24 0.24 0.72 1.2} \
     pad_top 0.625 pad_bot 1.105 gate_m2 1.0 ring 5.785 ring_x 1.45 tap_x 1.855 tap_y 5.87 \
-    band_x 1.55 strap_in 0.2 strap_out 1.85 finger 0]
+    band_x 1.55 strap_in 0.2 strap_out 1.85 finger 0.32 \
+    plates {drain 2.2 3.7 source 0.15 1.9 drain -1.9 -0.15 source -3.7 -2.2}]
 dict set unit m2 [dict create hw 10.0 strips {-2.9 -1.74 -0.58 0.58 1.74 2.9} \
     pad_top 2.55 pad_bot 2.55 gate_m2 0.2 ring 10.965 ring_x 3.05 tap_x 3.715 tap_y 11.11 \
-    band_x 3.4 strap_in 0.3 strap_out 3.6 finger 0.5]
+    band_x 3.4 strap_in 0.3 strap_out 3.6 finger 0.5 plates {}]
 set unit_space 0.5              ;# between tap rings of neighbouring units
+
+# M1 is drawn with plates: four bands of metal 3 across each unit, drain and source in turn (net,
+# bottom, top from the unit's centre), each taking via2 from its own net's fingers. The inner two
+# reach the buses on metal-4 straps.
 
 proc geo {kind key} {dict get $::unit $kind $key}
 proc pitch_x {kind} {expr {2*[geo $kind tap_x] + $::unit_space}}
@@ -70,27 +75,41 @@ proc unit_cell {name kind draw params} {
     }
 
     # drain band above the middle, source band below
+    # Under plates, every strip takes via1 and a metal-2 finger over its whole length, and via2 up to
+    # its own net's plates. With via1 on its own band's half only, M1's metal 1 carried 3.0 mA/um DC
+    # at tt against a 2.8 rating. Via2 is drawn here, in the unit: Magic puts via2 cuts on a fixed
+    # grid, and 0.32-um fingers drawn in the array lost their cuts in most units.
     set fw [expr {[geo $kind finger]/2}]
+    set plates [llength [geo $kind plates]]
     set i 0
     foreach x [geo $kind strips] {
-        if {$i % 2 == 0} {
-            fill_box metal1 [expr {$x-0.13}] 0.34 [expr {$x+0.13}] [expr {$band_top-0.04}]
-            fill_box via1 [expr {$x-0.13}] 0.4 [expr {$x+0.13}] [expr {$band_top-0.1}]
-            if {$fw > 0} {fill_box metal2 [expr {$x-$fw}] 0.3 [expr {$x+$fw}] $band_top}
+        if {$plates} {
+            set lo -$band_top
+            set hi $band_top
+        } elseif {$i % 2 == 0} {
+            set lo 0.3
+            set hi $band_top
         } else {
-            fill_box metal1 [expr {$x-0.13}] [expr {0.04-$band_top}] [expr {$x+0.13}] -0.34
-            fill_box via1 [expr {$x-0.13}] [expr {0.1-$band_top}] [expr {$x+0.13}] -0.4
-            if {$fw > 0} {fill_box metal2 [expr {$x-$fw}] -$band_top [expr {$x+$fw}] -0.3}
+            set lo -$band_top
+            set hi -0.3
+        }
+        fill_box metal1 [expr {$x-0.13}] [expr {$lo+0.04}] [expr {$x+0.13}] [expr {$hi-0.04}]
+        fill_box via1 [expr {$x-0.13}] [expr {$lo+0.1}] [expr {$x+0.13}] [expr {$hi-0.1}]
+        if {$fw > 0} {fill_box metal2 [expr {$x-$fw}] $lo [expr {$x+$fw}] $hi}
+        foreach {net y0 y1} [geo $kind plates] {
+            if {($net eq "drain") == ($i % 2 == 0)} {
+                fill_box via2 [expr {$x-$fw}] [expr {$y0+0.1}] [expr {$x+$fw}] [expr {$y1-0.1}]
+            }
         }
         incr i
     }
     # M2's bands are slotted: a metal-2 finger on each strip, joined by a bar at the outer end.
     # A whole band over the other net's metal-1 strips gave 15 fF drain to source a unit, against 9 fF.
-    if {$fw > 0} {
+    if {$fw > 0 && !$plates} {
         set strips [geo $kind strips]
         fill_box metal2 [expr {[lindex $strips 0]-$fw}] [expr {$band_top-0.6}] [expr {[lindex $strips end-1]+$fw}] $band_top
         fill_box metal2 [expr {[lindex $strips 1]-$fw}] -$band_top [expr {[lindex $strips end]+$fw}] [expr {0.6-$band_top}]
-    } else {
+    } elseif {$fw == 0} {
         fill_box metal2 -$bx 0.3 $bx $band_top
         fill_box metal2 -$bx -$band_top $bx -0.3
     }
@@ -179,11 +198,12 @@ proc band_via {kind x side yc band {layer via2}} {
     }
 }
 
-proc ring_via {kind x side yc} {
+proc ring_via {kind x side yc {ends {1 -1}}} {
     set half [expr {[pitch_y $kind]/2}]
     set a [expr {$x + $side*([geo $kind strap_in] + 0.1)}]
     set b [expr {$x + $side*([geo $kind strap_out] - 0.1)}]
-    foreach y [list [expr {$yc+$half}] [expr {$yc-$half}]] {
+    foreach end $ends {
+        set y [expr {$yc + $end*$half}]
         fill_box via2 [expr {min($a,$b)}] [expr {$y-0.3}] [expr {max($a,$b)}] [expr {$y+0.3}]
     }
 }
@@ -201,19 +221,55 @@ proc gate_strip {kind x0 x1 ys} {
 
 # Array whose sources go to the vss bus and whose drains run up on metal 3 to drain_top, with its
 # gate strip on metal 3 from gate_x0 to gate_x1. Used for M1 and for the drain-bank switch.
+# Plates take a single row, because the straps pass over the unit. The top ring bar then has no via
+# of its own, and it reaches vss through the units' rings.
 proc switch_array {kind cell cols rows x0 y0 gate_x0 gate_x1 drain_top} {
     set px [pitch_x $kind]
     set py [pitch_y $kind]
     lassign [unit_array $kind $cell $cols $rows $x0 $y0 $gate_x0 \
         [expr {$x0 - $px/2}] [expr {$x0 + ($cols - 0.5)*$px}]] xs ys
     set ring_hi [expr {[lindex $ys end] + $py/2 + 0.4}]
+    set plates [geo $kind plates]
+    set edge [geo $kind strap_out]
+    set ring_ends [expr {[llength $plates] ? "-1" : "1 -1"}]
+
+    # strap ends: metal 3 to the outer plates, metal 4 to the inner ones
+    if {[llength $plates]} {
+        set yc [lindex $ys 0]
+        set drain_bottoms {}
+        set source_tops {}
+        foreach {net y0 y1} $plates {
+            if {$net eq "drain"} {lappend drain_bottoms $y0} else {lappend source_tops $y1}
+        }
+        set d_m3 [expr {$yc + [tcl::mathfunc::max {*}$drain_bottoms]}]
+        set d_m4 [expr {$yc + [tcl::mathfunc::min {*}$drain_bottoms]}]
+        set s_m3 [expr {$yc + [tcl::mathfunc::min {*}$source_tops]}]
+        set s_m4 [expr {$yc + [tcl::mathfunc::max {*}$source_tops]}]
+    }
+
     foreach x $xs {
-        strap $kind metal3 $x -1 [expr {[lindex $ys 0] + 0.3}] $drain_top
-        strap $kind metal3 $x 1 1.0 $ring_hi
+        if {[llength $plates]} {
+            strap $kind metal3 $x -1 $d_m3 $drain_top
+            strap $kind metal3 $x 1 1.0 $s_m3
+            strap $kind metal4 $x -1 $d_m4 $drain_top
+            strap $kind metal4 $x 1 1.0 $s_m4
+            foreach {net y0 y1} $plates {
+                set side [expr {$net eq "drain" ? -1 : 1}]
+                set a [expr {$x + $side*([geo $kind strap_in] + 0.1)}]
+                set b [expr {$x + $side*([geo $kind strap_out] - 0.1)}]
+                fill_box metal3 [expr {$x-$edge}] [expr {$yc+$y0}] [expr {$x+$edge}] [expr {$yc+$y1}]
+                fill_box via3 [expr {min($a,$b)}] [expr {$yc+$y0+0.1}] [expr {max($a,$b)}] [expr {$yc+$y1-0.1}]
+            }
+        } else {
+            strap $kind metal3 $x -1 [expr {[lindex $ys 0] + 0.3}] $drain_top
+            strap $kind metal3 $x 1 1.0 $ring_hi
+        }
         foreach y $ys {
-            band_via $kind $x -1 $y drain
-            band_via $kind $x 1 $y source
-            ring_via $kind $x 1 $y
+            if {![llength $plates]} {
+                band_via $kind $x -1 $y drain
+                band_via $kind $x 1 $y source
+            }
+            ring_via $kind $x 1 $y $ring_ends
         }
     }
 
@@ -248,8 +304,8 @@ lassign [unit_array m2 rb_core_m2u $m2_cols $m2_rows [expr {[pitch_x m2]/2}] $m2
     $gate_x0 0 $vss_m2_x1] m2_xs m2_ys
 set d_lo [expr {[lindex $m2_ys 0] + 0.3}]
 set s_hi [expr {[lindex $m2_ys end] - 0.3}]
-set top_lo [expr {$m2_top + 0.5}]
 set top_hi [expr {$m2_top + 4.0}]
+set bus_lo [expr {[lindex $m2_ys end] + 0.3}]      ;# drain bus over the top row's drain half
 set band_top [expr {[geo m2 hw] - [geo m2 gate_m2] - 0.3}]
 set v4_lo [expr {0.3 - [geo m2 strap_out]}]        ;# metal 5 encloses via4 by 0.12 or more
 set v4_hi [expr {-0.2 - [geo m2 strap_in]}]
@@ -264,9 +320,15 @@ foreach x $m2_xs {
         band_via m2 $x 1 $y source
         band_via m2 $x 1 $y source via3
     }
-    fill_box via4 [expr {$x+$v4_lo}] [expr {$top_lo+0.3}] [expr {$x+$v4_hi}] [expr {$top_hi-0.3}]
+    fill_box via4 [expr {$x+$v4_lo}] [expr {$bus_lo+0.2}] [expr {$x+$v4_hi}] [expr {$top_hi-0.3}]
 }
-fill_box metal4 0 $top_lo [expr {$w2 + 5.0}] $top_hi
+
+# drain bus
+# It spans the top row's drain half as well as the strip above the array, 15 um in all. Fed at its
+# middle pin, 3.5 um of metal 4 carried 11.8 mA/um DC at tt against a 6.8 rating.
+fill_box metal4 0 $bus_lo [expr {$w2 + 5.0}] $top_hi
+
+# vss strap right of the array
 fill_box metal3 $vss_m2_x0 1.0 $vss_m2_x1 [expr {[lindex $m2_ys end] + [pitch_y m2]/2 + 0.4}]
 foreach y $m2_ys {
     ring_via m2 [expr {$vss_m2_x0 - [geo m2 strap_in]}] 1 $y

@@ -128,3 +128,93 @@ ss_hot at H 8 and 9 (eff_overall_c, at most 17.7% in band 1) and the gate drive 
 diagnosis that led to the choke ratio (eff_overall_d). What would close band 1 is a band-switched
 choke ratio (a second feed switched with the band) or a bank with less capacitance to ground per pF
 of change.
+
+## Switch-path metal resistance
+
+Signoff extracts capacitance only, so no bench holds the resistance of the straps between the drain
+pin, M2, the middle node, M1 and the ground pin. We estimated it by hand from layout/rb_core.tcl, with
+widths, lengths and cut counts read back from build/layout/rb_core.gds. Nothing here was extracted or
+measured on silicon.
+
+Sheet and via resistances are the kit's typical values (libs.tech/ngspice/r+c/res_typical__cap_typical.spice
+under sky130A): 0.125 ohm/sq on metal 1 and 2, 0.047 on metal 3 and 4 and 0.0285 on metal 5, and 9.3, 4.5,
+3.41, 3.41 and 0.38 ohm a cut for mcon, via, via2, via3 and via4. The electromigration ratings are those of
+the kit's technology LEF for the standard cells (libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef,
+at Tj 90 C). It gives an average (DC) rating of 2.8, 6.8 and 10.17 mA/um for metal 1-2, 3-4 and 5, an RMS
+rating of 6.1, 14.9 and 22.34 mA/um, and an average rating for each cut (0.36 mA for mcon, 0.29 for via,
+0.48 for via2 and via3, 2.49 for via4). It has no RMS rating for cuts.
+
+Every resistance below is the power-equivalent value referred to the whole switch current. A strap or
+bus that collects equal currents from N taps is summed segment by segment with the current each segment
+carries, which comes to about R/3 of the fed length for many taps. The drain and vss buses are taken as
+fed at their pins, which sit at the middle of each bus, because the route to the pads is not drawn.
+The drain bus covers the top row's drain half as well as the strip above the array (15.1 um of metal 4),
+and the route from its pin must take the current over that width.
+
+Inside a unit the three strips of one net carry 1/5, 2/5 and 2/5 of its current. In M2, via1 sits only
+over the half of each finger that lies under its net's band, so half of a strip's current runs along
+its metal 1 past the middle of the finger. In M1 every strip has via1 (22 cuts) and a metal-2 finger
+0.32 um wide over its whole length. Four metal-3 plates cross each M1 unit, drain and source in turn,
+and each finger takes via2 (7 cuts) on its own net's two plates. The inner plates reach the mid and vss
+buses on metal-4 straps through 12 via3. We found the currents along an M1 strip with a one-dimensional
+ladder of its metal 1, via1, metal-2 finger and via2, fed evenly at its 27 mcon cuts (build/em_fix, not
+committed). The ladder puts 59% of a net's current on its inner plate, and most of a strip's current
+moves into the metal-2 finger, so the finger's peak is the density given for M1's fingers.
+
+The currents come from one run of bench pa at tt in band 0 (extracted core, other blocks schematic), with
+0-V sources in series with M2's drains, M2's sources and M1's sources in a copy of the deck (build/straps,
+not committed). The bench's
+own figures matched the unmodified run (16.19 dBm, 123.8 mW from VPA). Over the 10-period window the
+drain straps carry 82.4 mA DC and 160 mA RMS (294 mA peak, the excess being Cs's charge), the mid straps
+82.5 and 133 mA, and the ground straps 82.5 and 130 mA (326 mA peak). The ratio of RMS to DC in M1 is
+1.58, close to the class-E half-period pulse.
+
+| part | layer | width (um) | squares | cuts | R (mohm) | DC (mA/um) | RMS (mA/um) | rating DC / RMS | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| drain bus | metal 4 | 15.1 | 4.2 each side | via4, 18 a strap | 33 | 2.74 | 5.32 | 6.8 / 14.9 | 2.5 |
+| drain straps (16) | metal 5 | 3.3 | 34 | | 18 | 1.56 | 3.03 | 10.17 / 22.34 | 6.5 (via4 at bus 8.7) |
+| M2 drain bands (96) | via4-via2, metal 2 | 0.5 | | 10, 44, 44 a unit | 4 | 0.69 | 1.33 | 2.8 / 6.1 | 4.1 |
+| M2 drain fingers | via1, metal 1, mcon | 0.23 | 87 a strip | 84, 165 a unit | 4 | 0.75 | 1.45 | 2.8 / 6.1 | 3.7 |
+| mid straps (16) | metal 4, via2-via3 | 3.3 | 38 | 44 + 44 a unit | 39 | 1.56 | 2.52 | 6.8 / 14.9 | 4.4 |
+| M2 source bands and fingers | metal 2, via1, metal 1, mcon | 0.23 | 87 a strip | 84, 165 a unit | 6 | 0.75 | 1.45 | 2.8 / 6.1 | 3.7 |
+| mid bus | metal 3 and 4 | 6 | lateral only | via3, 4340 | 2 | | | | |
+| M1 drain plates and straps (24) | metal 3 and 4, via3 | 1.65 each | 2 | 12 a unit (inner plate) | 9 | 2.08 | 3.37 | 6.8 / 14.9 | 3.3 (via3 2.8) |
+| M1 drain fingers | via1, metal 1 and 2, via2, mcon | 0.26 + 0.32 | 17 a strip | 22 and 7 a strip, 81 a unit | 17 | 1.11 | 1.80 | 2.8 / 6.1 | 2.5 (via1 3.1, via2 2.3) |
+| M1 source fingers | via1, metal 1 and 2, via2, mcon | 0.26 + 0.32 | 17 a strip | 22 and 7 a strip, 81 a unit | 17 | 1.11 | 1.76 | 2.8 / 6.1 | 2.5 (via1 3.1, via2 2.3) |
+| M1 source plates and straps (24) | metal 3 and 4, via3 | 1.65 each | 2 | 12 a unit (inner plate) | 9 | 2.08 | 3.29 | 6.8 / 14.9 | 3.3 (via3 2.8) |
+| vss bus | metal 3 and 4 | 6 + 6 | 8 each side | via3, 7042 | 33 | 3.44 | 5.43 | 6.8 / 14.9 | 2.0 |
+| total | | | | | 191 | | | | |
+
+The margin is the rating over the density, taken for DC where that is the lower. For M1's straps the
+density is that of one strap carrying the unit's whole current, although the metal-3 and metal-4 straps
+share it. The total is 0.19 ohm at 30 C, 17% of the 1.1-ohm on-resistance. Of it, 0.06 ohm is on the
+drain side (the drain bus 0.03), 0.07 ohm between the devices and 0.06 ohm in the ground return. For a
+trunk resistor, 0.13 ohm belongs in series with the drain and 0.06 ohm in the core's ground return. The
+share between M2 and M1 can only be placed inside rb_core. Left out of the figure are:
+
+- the licon contacts (182 ohm a cut in the same file, about 0.09 ohm a side for M1 and 0.01 for M2), which
+  we take as covered by the device model's fitted source and drain resistance
+- the metals' temperature coefficient (3.2-3.5e-3/K over 30 C in the kit's model file, about +19% at 85 C)
+- the route from the pins to the pads, and the drain bank's current in the right half of the drain bus
+
+The first drawn core had two parts over the rating at tt in band 0, the 3.5-um drain bus at 11.8 mA/um DC
+against 6.8 (margin 0.58) and M1's metal-1 strips at 3.0 mA/um past the middle of the finger against 2.8
+(margin 0.94), with 0.32 ohm in all (doc/failures.md, entry 39). Every part now meets its rating at tt.
+At ff_hot in band 0 the stage draws 108 mA from VPA (178 mW at 1.65 V, runs/corners.txt), 1.31 times tt,
+and with the currents scaled by that factor every margin falls by it. The lowest margins at ff_hot are
+then those of the vss bus (1.5), M1's via2 (1.7), the drain bus (1.9 DC and 2.1 RMS) and M1's metal-2
+fingers (1.9). M1's metal 1 keeps 2.7 and the via4 between the drain straps and the bus 6.6. Band 1
+draws less and was not run.
+
+The plates and the wider bus add capacitance. The extraction puts 7 fF more on the drain (2.22 pF in
+all) and 117 fF more between mid and vss, from M1's plates and interleaved metal-2 fingers. Bench pa at
+tt moved by less than 0.01 dB and 0.07 points (both runs on the present deck, the earlier one on the core
+as committed before the change). The bench does not see the lower resistance, because the extraction
+holds capacitance only.
+
+| band | Pout (dBm) | efficiency (%) | vmim_max (V) |
+|---|---|---|---|
+| 0, before | 16.196 | 27.655 | 1.909 |
+| 0, after | 16.192 | 27.587 | 1.908 |
+| 1, before | 16.301 | 31.715 | 2.217 |
+| 1, after | 16.298 | 31.674 | 2.215 |

@@ -251,3 +251,19 @@ are in the history.
     1e-14) the step control followed the solver's own microvolt noise. Fix: chgtol 1e-12 until 2 ns
     before drv_en, then the default again; the run at tt takes 12 s to that point and 67.8 s in all
     (runs/pa_idle_step.txt).
+
+## Switch-path metal
+
+39. **The drain bus and M1's metal-1 strips were over their electromigration ratings.** The hand
+    estimate of the switch path (doc/analysis.md), with the currents of bench pa at tt in band 0 (82.4 mA
+    DC and 160 mA RMS in the drain straps) and the ratings of the kit's technology LEF, found the 3.5-um
+    metal-4 drain bus, fed at its middle pin, at 11.8 mA/um DC against 6.8. M1's metal-1 strips carried
+    3.0 mA/um against 2.8, because via1 covered only the half of each finger under its own net's band.
+    At ff_hot the currents are 1.31 times larger. Fix: the drain bus also covers the top row's drain
+    half (15.1 um, 18 via4 a strap), and every M1 strip has via1 and a metal-2 finger over its whole
+    length, under four metal-3 plates that take via2 from their own net's fingers, the inner two
+    strapped on metal 4 (layout/rb_core.tcl). At ff_hot the drain bus keeps 1.9 and M1's strips 1.9
+    (metal-2 fingers, 2.7 in metal 1), the area is unchanged, and bench pa at tt moved by under 0.01 dB
+    and 0.07 points. A first try with one drain and one source plate a unit left the metal-2 fingers at
+    1.2, and its via2, drawn in the array on 0.32-um fingers, lost their cuts to Magic's via grid in
+    most units, which LVS caught.
