@@ -77,6 +77,11 @@ is 2.4 GHz, band 1 is 1.95 GHz. `doc/datasheet.md` lists every row with its marg
 | flow_setup / flow_hold | >= 0 ns | | 10.475 / 0.156 | | | | | met (routed, sky130hd) |
 | flow_violations | 0 | | 0 | | | | | met (routed) |
 
+The extraction holds capacitance only, so these figures leave out the switch path's metal. Estimated
+by hand at 0.19 ohm (doc/analysis.md), it costs 0.27-0.30 dB and 1.9-2.8 points at tt as trunk
+resistors in a trial run, which would put band 0 under pout_typ. It is open in `signoff/pending`
+until the operating point is picked again with it in every bench.
+
 Mismatch (the same run, 8 fixed-seed samples at tt): band 0 gives 16.16-16.23 dBm and turn-on at
 82.3-84.4%, band 1 16.29-16.32 dBm and 35.7-39.1%, so pout_mismatch is met and von_mismatch is not.
 The model (`make model-sweep`, runs/model_agreement.txt, the same figures) comes within 0.12-0.32 dB
@@ -109,7 +114,7 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
 
 CI (`.ci/run`, which runs `bash setup.sh && make test`) took 900 s on a clean clone with an empty
 HOME on this machine's 8 cores (2026-12-24, runs/ci_time.txt), ending SIGNOFF PASS for rb_core and
-SIGNOFF OPEN for rose_band. Pinned to 2 cores (`taskset -c 0,1`) the same run took 2834 s,
+SIGNOFF OPEN for rose_band. Pinned to 2 cores (`taskset -c 0,1`) clean-clone runs took 2427-2834 s,
 over the 30-minute aim, which stays open in `signoff/pending`. One bench pa run takes 67.8 s of one core at tt
 (runs/pa_idle_step.txt): 12 s for the controller's 2-us wait at a coarse step, the rest for 26 carrier
 periods.

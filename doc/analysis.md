@@ -218,3 +218,19 @@ holds capacitance only.
 | 0, after | 16.192 | 27.587 | 1.908 |
 | 1, before | 16.301 | 31.715 | 2.217 |
 | 1, after | 16.298 | 31.674 | 2.215 |
+
+We tried the estimate as trunk resistors in rb_top (0.13 ohm in series with the core's drain pin and 0.06
+ohm in its ground return) with bench pa at tt on the mended layout (`signoff sim signoff/rose_band.toml
+pa --corner tt --at band=0,1 --samples 0`, extracted core, other blocks schematic, 2026-12-24, not
+committed):
+
+| band | Pout (dBm) | efficiency (%) |
+|---|---|---|
+| 0, without the resistors | 16.192 | 27.59 |
+| 0, with them | 15.924 | 25.71 |
+| 1, without the resistors | 16.298 | 31.67 |
+| 1, with them | 16.001 | 28.92 |
+
+The metal costs 0.27-0.30 dB and 1.9-2.8 points at tt, so pout_typ would miss in band 0. The resistors
+therefore enter rb_top together with the operating point that make sweep picks with them in every bench,
+and until then the benches read optimistic by about that much.
