@@ -347,8 +347,11 @@ Their work comes after the model, the controller and the datasheet; until it lan
        0.45 point higher and tt vmim 0.27 V higher.
      - serious
      - Measure the settling, start the slow nodes settled, print the drift between the last two windows.
-     - bench pa's drift figure and a recorded long run: not built yet
-     - no (pending)
+     - bench pa prints drift_pout_db, drift_eff_pts and drift_stress_v (meas/pa_post.tcl -drift 1,
+       tests meas-10.1 to 10.4), 0.12 dB and 0.56 point at tt in band 0 in CI; ``make settling``
+       (runs/settling.txt) ran 1 us at tt and ss_hot: Pout settles after 500-1300 periods, 0.11-0.34 dB
+       higher. The settled start: not built yet
+     - partly (pending)
    * - F2
      - Into a 2:1 load at 315 degrees the thick drain-gate reaches 5.52 V at ff_hot, and at tt the run
        stops (timestep too small in rb_bankdrv).
@@ -360,8 +363,10 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - Capacitance-only extraction leaves the straps' resistance out of a 1.1-ohm switch path.
      - serious
      - Hand estimate with current densities; a trunk resistor in every bench.
-     - doc/analysis.md and rb_top: not built yet
-     - no (pending)
+     - doc/analysis.md: 0.19 ohm once the drain bus and M1's strips were mended for electromigration
+       (doc/failures.md, 39); as trunk resistors it costs 0.27-0.30 dB at tt in a trial, so it enters
+       rb_top with the next pick of ``make sweep``: not yet in the benches
+     - partly (pending)
    * - F4
      - The finite choke returns +313 / -161 mA at the carrier to an ideal VPA.
      - serious

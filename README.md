@@ -51,7 +51,7 @@ core (picture below).
 
 ## Results
 
-From CI's `signoff run signoff/rose_band.toml` on a clean clone with an empty HOME (2026-12-24 05:06
+From CI's `signoff run signoff/rose_band.toml` on a clean clone with an empty HOME (2026-12-24 07:05
 UTC, this machine, 8 cores; its values in runs/signoff_values.csv, copied by `make values`). Bench pa
 and bench model ran the whole circuit with the extracted rb_core (Magic, capacitance only) and the
 other blocks as schematics, one run per corner and band, and bench pa 8 mismatch samples at tt. Band 0
@@ -59,19 +59,19 @@ is 2.4 GHz, band 1 is 1.95 GHz. `doc/datasheet.md` lists every row with its marg
 
 | row | limit | band | tt | ss_hot | ss_cold | ff_hot | ff_cold_lowdrv | status |
 |---|---|---|---|---|---|---|---|---|
-| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 16.20 | 13.68 | 16.08 | 17.44 | 17.42 | met |
-| | | 1 | 16.30 | 13.46 | 15.73 | 17.16 | 17.43 | met |
-| eff_overall | >= 25 % | 0 | 27.66 | 24.99 | 32.20 | 26.14 | 34.97 | pending (ss_hot, by 0.01) |
-| | | 1 | 31.71 | 22.56 | 24.52 | 30.84 | 36.76 | pending |
-| von_ratio | <= 15 % | 0 | 83.4 | 82.2 | 75.6 | 85.9 | 67.2 | pending, out of reach |
-| | | 1 | 37.4 | 27.5 | 22.0 | 45.4 | 20.4 | pending, out of reach |
+| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 16.19 | 13.67 | 16.07 | 17.43 | 17.41 | met |
+| | | 1 | 16.30 | 13.45 | 15.73 | 17.16 | 17.42 | met |
+| eff_overall | >= 25 % | 0 | 27.59 | 24.92 | 32.16 | 26.07 | 34.93 | pending (ss_hot) |
+| | | 1 | 31.67 | 22.54 | 24.53 | 30.78 | 36.74 | pending |
+| von_ratio | <= 15 % | 0 | 83.6 | 82.5 | 75.8 | 86.1 | 67.5 | pending, out of reach |
+| | | 1 | 37.7 | 27.8 | 22.1 | 45.8 | 20.6 | pending, out of reach |
 | vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | met |
 | vdg_thick | <= 5.5 V | 0 / 1 | 3.87 / 2.56 | 3.25 / 1.73 | 3.78 / 2.58 | 4.28 / 3.02 | 3.93 / 3.23 | met |
-| vmim (project row) | <= 5 V | 0 / 1 | 1.91 / 2.22 | 1.61 / 1.68 | 1.98 / 2.12 | 2.30 / 2.56 | 2.46 / 2.72 | met (4.05 V at most in bench robust, schematic core) |
-| pdc_total | <= 220 mW | 0 | 150.6 | | | | | met |
+| vmim (project row) | <= 5 V | 0 / 1 | 1.91 / 2.22 | 1.61 / 1.68 | 1.98 / 2.12 | 2.30 / 2.55 | 2.46 / 2.71 | met (4.05 V at most in bench robust, schematic core) |
+| pdc_total | <= 220 mW | 0 | 150.8 | | | | | met |
 | h2 (stretch) | <= -30 dBc | 0 / 1 | -40.4 / -30.4 | | | | | met |
-| eff_typ (stretch) | >= 35 % | 0 / 1 | 27.7 / 31.7 | | | | | missed |
-| model_agreement: \|model - transistors\| | <= 1 dB | 0 / 1 | 0.17 / 0.14 | 0.20 / 0.21 | 0.26 / 0.32 | 0.12 / 0.18 | 0.27 / 0.24 | met (model) |
+| eff_typ (stretch) | >= 35 % | 0 / 1 | 27.6 / 31.7 | | | | | missed |
+| model_agreement: \|model - transistors\| | <= 1 dB | 0 / 1 | 0.17 / 0.14 | 0.19 / 0.20 | 0.26 / 0.31 | 0.12 / 0.18 | 0.27 / 0.24 | met (model) |
 | logic_bench: failures | 0 | | 0 of 38 cases | | | | | met (RTL) |
 | logic_reset: unknown outputs | 0 | | 0 | | | | | met (RTL) |
 | flow_setup / flow_hold | >= 0 ns | | 10.475 / 0.156 | | | | | met (routed, sky130hd) |
@@ -82,16 +82,24 @@ by hand at 0.19 ohm (doc/analysis.md), it costs 0.27-0.30 dB and 1.9-2.8 points 
 resistors in a trial run, which would put band 0 under pout_typ. It is open in `signoff/pending`
 until the operating point is picked again with it in every bench.
 
-Mismatch (the same run, 8 fixed-seed samples at tt): band 0 gives 16.16-16.23 dBm and turn-on at
-82.3-84.4%, band 1 16.29-16.32 dBm and 35.7-39.1%, so pout_mismatch is met and von_mismatch is not.
-The model (`make model-sweep`, runs/model_agreement.txt, the same figures) comes within 0.12-0.32 dB
-of the transistors at every corner and band; its efficiency is within 0.6-4.7 points, and it gives
-Pout and efficiency against VPA in runs/model_sweep.csv (doc/model_sweep.png).
+Mismatch (the same run, 8 fixed-seed samples at tt): band 0 gives 16.16-16.22 dBm and turn-on at
+82.5-84.6%, band 1 16.28-16.31 dBm and 36.0-39.3%, so pout_mismatch is met and von_mismatch is not.
+The model comes within 0.12-0.31 dB of the transistors at every corner and band in the same run. In
+`make model-sweep` (runs/model_agreement.txt, made on the core before its electromigration mend) its
+efficiency is within 0.6-4.7 points, and it gives Pout and efficiency against VPA in
+runs/model_sweep.csv (doc/model_sweep.png).
 
-rb_core alone (`signoff run signoff/rb_core.toml`): DRC clean, LVS match, 34,849 um2, 1.30 pF between
-drain and mid in the extraction, the layout fault caught by LVS. In the same CI run its bench core
-ran all 10 runs (both bands, five corners) with the thick device's drain-gate at 1.63-3.36 V, and
-rb_core ends SIGNOFF PASS.
+Bench pa measures 26 periods after drv_en and prints the change from its window before (drift): 0.01-0.18
+dB and 0.14-0.79 points in this run. Run for 1 us (`make settling`, runs/settling.txt, 2026-12-24, the
+core before its mend), Pout at tt rises by a further 0.11-0.12 dB, and efficiency falls by 0.25 point
+in band 0 and rises by 0.7 point in band 1. At ss_hot band 1 reaches 13.80 dBm and 24.5% (22.6% at 26
+periods), and band 0 falls to 24.95%. Bench pa's start from settled slow nodes is open in
+`signoff/pending`.
+
+rb_core alone (`signoff run signoff/rb_core.toml`, the same CI run): DRC clean, LVS match, 34,849 um2,
+the layout fault caught by LVS, and its bench core ran all 10 runs (both bands, five corners) with the
+thick device's drain-gate at 1.63-3.36 V, so rb_core ends SIGNOFF PASS. Its straps meet the kit's
+electromigration ratings with margin 1.5 or more at ff_hot (hand estimate, doc/analysis.md).
 
 `make robust` (runs/robust.txt, schematic core): all 30 runs of a stuck carrier, a band change and a
 power-down finish at every corner in both bands, with thick-oxide drain-gate at most 4.34 V, M1's Vds
@@ -112,7 +120,7 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
-CI (`.ci/run`, which runs `bash setup.sh && make test`) took 900 s on a clean clone with an empty
+CI (`.ci/run`, which runs `bash setup.sh && make test`) took 879-900 s on a clean clone with an empty
 HOME on this machine's 8 cores (2026-12-24, runs/ci_time.txt), ending SIGNOFF PASS for rb_core and
 SIGNOFF OPEN for rose_band. Pinned to 2 cores (`taskset -c 0,1`) clean-clone runs took 2427-2834 s,
 over the 30-minute aim, which stays open in `signoff/pending`. One bench pa run takes 67.8 s of one core at tt

@@ -76,51 +76,51 @@ before the new band's carrier, or hold pd high over the change. Bench logic chec
 ## Results
 
 Every row of the specification at every corner, with its limit and its worst margin (negative where the
-row is missed). Source: signoff run signoff/rose_band.toml (CI, .ci/run on a clean clone with an empty HOME, 8 cores), 2026-12-24 05:06 UTC; copied by make values. The view column says where the figure comes from: the whole
+row is missed). Source: signoff run signoff/rose_band.toml (CI, .ci/run on a clean clone with an empty HOME, 8 cores), 2026-12-24 07:05 UTC; copied by make values. The view column says where the figure comes from: the whole
 circuit on transistors with rb_core drawn and extracted (capacitance only) and the other blocks as
 schematics, the model against that circuit, the RTL, or the routed controller.
 
 | row | limit | band | tt | ss_hot | ss_cold | ff_hot | ff_cold_lowdrv | worst margin | view | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pout_min | >= 13 dBm | 2.4 GHz | 16.20 | 13.68 | 16.08 | 17.44 | 17.42 | 0.677 | extracted rb_core, rest schematic | met |
-| pout_min | >= 13 dBm | 1.95 GHz | 16.30 | 13.46 | 15.73 | 17.16 | 17.43 | 0.456 | extracted rb_core, rest schematic | met |
-| pout_typ | >= 16 dBm | 2.4 GHz | 16.20 |  |  |  |  | 0.196 | extracted rb_core, rest schematic | met |
-| pout_typ | >= 16 dBm | 1.95 GHz | 16.30 |  |  |  |  | 0.301 | extracted rb_core, rest schematic | met |
-| eff_overall | >= 25 % | 2.4 GHz | 27.66 | 24.99 | 32.20 | 26.14 | 34.97 | -0.0112 | extracted rb_core, rest schematic | not met |
-| eff_overall | >= 25 % | 1.95 GHz | 31.71 | 22.56 | 24.52 | 30.84 | 36.76 | -2.44 | extracted rb_core, rest schematic | not met |
-| von_ratio | <= 15 % | 2.4 GHz | 83.40 | 82.21 | 75.57 | 85.87 | 67.25 | -70.87 | extracted rb_core, rest schematic | not met |
-| von_ratio | <= 15 % | 1.95 GHz | 37.43 | 27.54 | 21.99 | 45.43 | 20.39 | -30.43 | extracted rb_core, rest schematic | not met |
+| pout_min | >= 13 dBm | 2.4 GHz | 16.19 | 13.67 | 16.07 | 17.43 | 17.41 | 0.671 | extracted rb_core, rest schematic | met |
+| pout_min | >= 13 dBm | 1.95 GHz | 16.30 | 13.45 | 15.73 | 17.16 | 17.42 | 0.453 | extracted rb_core, rest schematic | met |
+| pout_typ | >= 16 dBm | 2.4 GHz | 16.19 |  |  |  |  | 0.192 | extracted rb_core, rest schematic | met |
+| pout_typ | >= 16 dBm | 1.95 GHz | 16.30 |  |  |  |  | 0.298 | extracted rb_core, rest schematic | met |
+| eff_overall | >= 25 % | 2.4 GHz | 27.59 | 24.92 | 32.16 | 26.07 | 34.93 | -0.0849 | extracted rb_core, rest schematic | not met |
+| eff_overall | >= 25 % | 1.95 GHz | 31.67 | 22.54 | 24.53 | 30.78 | 36.74 | -2.46 | extracted rb_core, rest schematic | not met |
+| von_ratio | <= 15 % | 2.4 GHz | 83.62 | 82.47 | 75.78 | 86.08 | 67.45 | -71.08 | extracted rb_core, rest schematic | not met |
+| von_ratio | <= 15 % | 1.95 GHz | 37.71 | 27.78 | 22.14 | 45.78 | 20.60 | -30.78 | extracted rb_core, rest schematic | not met |
 | vds_thin | <= 1.98 V | 2.4 GHz | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | 0.314 | extracted rb_core, rest schematic | met |
 | vds_thin | <= 1.98 V | 1.95 GHz | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | 0.314 | extracted rb_core, rest schematic | met |
 | vdg_thick | <= 5.5 V | 2.4 GHz | 3.87 | 3.25 | 3.78 | 4.28 | 3.93 | 1.22 | extracted rb_core, rest schematic | met |
 | vdg_thick | <= 5.5 V | 1.95 GHz | 2.56 | 1.73 | 2.58 | 3.02 | 3.23 | 2.27 | extracted rb_core, rest schematic | met |
-| pdc_total | <= 220 mW | 2.4 GHz | 150.6 |  |  |  |  | 69.40 | extracted rb_core, rest schematic | met |
-| h2 | <= -30 dBc | 2.4 GHz | -40.41 |  |  |  |  | 10.41 | extracted rb_core, rest schematic | met |
-| h2 | <= -30 dBc | 1.95 GHz | -30.38 |  |  |  |  | 0.384 | extracted rb_core, rest schematic | met |
-| eff_typ | >= 35 % | 2.4 GHz | 27.66 |  |  |  |  | -7.34 | extracted rb_core, rest schematic | missed (stretch) |
-| eff_typ | >= 35 % | 1.95 GHz | 31.71 |  |  |  |  | -3.29 | extracted rb_core, rest schematic | missed (stretch) |
-| pout_mismatch | >= 16 dBm | 2.4 GHz | 16.16 to 16.23 (8 samples) |  |  |  |  | 0.162 | extracted rb_core, rest schematic | met |
-| pout_mismatch | >= 16 dBm | 1.95 GHz | 16.29 to 16.32 (8 samples) |  |  |  |  | 0.285 | extracted rb_core, rest schematic | met |
-| von_mismatch | <= 15 % | 2.4 GHz | 82.29 to 84.42 (8 samples) |  |  |  |  | -69.42 | extracted rb_core, rest schematic | not met |
-| von_mismatch | <= 15 % | 1.95 GHz | 35.67 to 39.09 (8 samples) |  |  |  |  | -24.09 | extracted rb_core, rest schematic | not met |
-| model_agreement | <= 1.0 dB | 2.4 GHz | 0.169 | 0.196 | 0.26 | 0.123 | 0.271 | 0.729 | model vs transistors (extracted rb_core, rest schematic) | met |
-| model_agreement | <= 1.0 dB | 1.95 GHz | 0.136 | 0.207 | 0.318 | 0.18 | 0.237 | 0.682 | model vs transistors (extracted rb_core, rest schematic) | met |
+| pdc_total | <= 220 mW | 2.4 GHz | 150.8 |  |  |  |  | 69.17 | extracted rb_core, rest schematic | met |
+| h2 | <= -30 dBc | 2.4 GHz | -40.43 |  |  |  |  | 10.43 | extracted rb_core, rest schematic | met |
+| h2 | <= -30 dBc | 1.95 GHz | -30.40 |  |  |  |  | 0.401 | extracted rb_core, rest schematic | met |
+| eff_typ | >= 35 % | 2.4 GHz | 27.59 |  |  |  |  | -7.41 | extracted rb_core, rest schematic | missed (stretch) |
+| eff_typ | >= 35 % | 1.95 GHz | 31.67 |  |  |  |  | -3.33 | extracted rb_core, rest schematic | missed (stretch) |
+| pout_mismatch | >= 16 dBm | 2.4 GHz | 16.16 to 16.22 (8 samples) |  |  |  |  | 0.158 | extracted rb_core, rest schematic | met |
+| pout_mismatch | >= 16 dBm | 1.95 GHz | 16.28 to 16.31 (8 samples) |  |  |  |  | 0.282 | extracted rb_core, rest schematic | met |
+| von_mismatch | <= 15 % | 2.4 GHz | 82.52 to 84.63 (8 samples) |  |  |  |  | -69.63 | extracted rb_core, rest schematic | not met |
+| von_mismatch | <= 15 % | 1.95 GHz | 35.95 to 39.35 (8 samples) |  |  |  |  | -24.35 | extracted rb_core, rest schematic | not met |
+| model_agreement | <= 1.0 dB | 2.4 GHz | 0.167 | 0.194 | 0.26 | 0.122 | 0.269 | 0.731 | model vs transistors (extracted rb_core, rest schematic) | met |
+| model_agreement | <= 1.0 dB | 1.95 GHz | 0.135 | 0.204 | 0.314 | 0.179 | 0.236 | 0.686 | model vs transistors (extracted rb_core, rest schematic) | met |
 | logic_bench | <= 0 |  | 0 |  |  |  |  | 0 | RTL | met |
 | logic_reset | <= 0 |  | 0 |  |  |  |  | 0 | RTL | met |
 | flow_setup | >= 0 ns |  | 10.47 |  |  |  |  | 10.47 | routed | met |
 | flow_hold | >= 0 ns |  | 0.156 |  |  |  |  | 0.156 | routed | met |
 | flow_violations | <= 0 |  | 0 |  |  |  |  | 0 | routed | met |
 | vmim | <= 5.0 V | 2.4 GHz | 1.91 | 1.61 | 1.98 | 2.3 | 2.46 | 2.54 | extracted rb_core, rest schematic | met |
-| vmim | <= 5.0 V | 1.95 GHz | 2.22 | 1.68 | 2.12 | 2.56 | 2.72 | 2.28 | extracted rb_core, rest schematic | met |
+| vmim | <= 5.0 V | 1.95 GHz | 2.22 | 1.68 | 2.12 | 2.55 | 2.71 | 2.29 | extracted rb_core, rest schematic | met |
 
 
 ### Rows not met
 
 We list each missed row with its best figure and where its analysis and recorded attempts are.
 
-- **eff_overall**: band 1 22.6% at ss_hot and 24.5% at ss_cold, band 0 24.99% at ss_hot (limit 25; band 0 elsewhere 26.1-35.0%, band 1 elsewhere 30.8-36.8%): doc/analysis.md, runs/attempts/band1_network, eff_overall_b, eff_overall_c, eff_overall_d, runs/ab_sweep_joint.csv
-- **von_ratio**: band 0 67-86%, band 1 20-45% (limit 15): the drawn core gives 31-61 mA/pF against 106-130 (doc/analysis.md); best tried 9.5% at 16.20 dBm at tt with a driver that stops at ss, and 13.9% at 15.74 dBm with a retuned network (runs/attempts/von_ratio_a-c)
-- **von_mismatch**: band 0 82.4-84.5% over its 8 samples (limit 15; band 1 35.6-39.0%); best tried 10.2-12.7% on all 8 samples at 16.7 dBm but 236-239 mW over the DC row, and 12.1-13.6% at 15.8 dBm (runs/attempts/von_mismatch_a-c, doc/analysis.md)
+- **eff_overall**: band 1 22.5% at ss_hot and 24.5% at ss_cold, band 0 24.9% at ss_hot (limit 25; band 0 elsewhere 26.1-34.9%, band 1 elsewhere 30.8-36.7%); run for 1 us, ss_hot gives 24.5% in band 1 and 24.95% in band 0 (runs/settling.txt): doc/analysis.md, runs/attempts/band1_network, eff_overall_b, eff_overall_c, eff_overall_d, runs/ab_sweep_joint.csv
+- **von_ratio**: band 0 67-86%, band 1 21-46% (limit 15): the drawn core gives 31-61 mA/pF against 106-130 (doc/analysis.md); best tried 9.5% at 16.20 dBm at tt with a driver that stops at ss, and 13.9% at 15.74 dBm with a retuned network (runs/attempts/von_ratio_a-c)
+- **von_mismatch**: band 0 82.5-84.6% over its 8 samples (limit 15; band 1 36.0-39.3%); best tried 10.2-12.7% on all 8 samples at 16.7 dBm but 236-239 mW over the DC row, and 12.1-13.6% at 15.8 dBm (runs/attempts/von_mismatch_a-c, doc/analysis.md)
 
 
 ## Curves
