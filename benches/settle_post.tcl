@@ -23,35 +23,23 @@ foreach name {time v_rf vs_vpa is_vpa vs_vdrv is_vdrv v_x v_vhi v_dbm} {
 set t [dict get $vec time]
 set tend [lindex $t end]
 
-# one window: the samples from ts to te, the end interpolated as slice does the start
-proc window {t y ts te} {
-    set i [rbmeas::locate $t $te]
-    set tt [lrange $t 0 $i]
-    set yy [lrange $y 0 $i]
-    if {[lindex $tt end] < $te} {
-        lappend tt $te
-        lappend yy [rbmeas::at $t $y $te]
-    }
-    return [list [rbmeas::slice $tt $tt $ts] [rbmeas::slice $tt $yy $ts]]
-}
-
 # WINDOWS, from the run's end back to drv_en; k: periods after drv_en at the window's end
 set rows {}
 for {set k $nper} {$k >= $span} {incr k -$span} {
     set te [expr {$tend - ($nper - $k) * $tp}]
     set ts [expr {$te - $span * $tp}]
-    lassign [window $t [dict get $vec v_rf] $ts $te] tw rf
+    lassign [rbmeas::window $t [dict get $vec v_rf] $ts $te] tw rf
     set v1 [rbmeas::harmonic $tw $rf $f 1]
     set p1 [expr {$v1 * $v1 / 100.0}]
     set pdc 0.0
     foreach s {vpa vdrv} {
-        lassign [window $t [dict get $vec vs_$s] $ts $te] tw vs
-        lassign [window $t [dict get $vec is_$s] $ts $te] tw is
+        lassign [rbmeas::window $t [dict get $vec vs_$s] $ts $te] tw vs
+        lassign [rbmeas::window $t [dict get $vec is_$s] $ts $te] tw is
         set pdc [expr {$pdc + [rbmeas::mean $tw [lmap v $vs i $is {expr {-$v * $i}}]]}]
     }
     set row [list $k [expr {10.0 * log10($p1 / 1e-3)}] [expr {100.0 * $p1 / $pdc}]]
     foreach node {v_x v_vhi v_dbm} {
-        lassign [window $t [dict get $vec $node] $ts $te] tw y
+        lassign [rbmeas::window $t [dict get $vec $node] $ts $te] tw y
         lappend row [rbmeas::mean $tw $y]
     }
     set rows [linsert $rows 0 $row]
