@@ -84,10 +84,9 @@ until the operating point is picked again with it in every bench.
 
 Mismatch (the same run, 8 fixed-seed samples at tt): band 0 gives 16.16-16.22 dBm and turn-on at
 82.5-84.6%, band 1 16.28-16.31 dBm and 36.0-39.3%, so pout_mismatch is met and von_mismatch is not.
-The model comes within 0.12-0.31 dB of the transistors at every corner and band in the same run. In
-`make model-sweep` (runs/model_agreement.txt, made on the core before its electromigration mend) its
-efficiency is within 0.6-4.7 points, and it gives Pout and efficiency against VPA in
-runs/model_sweep.csv (doc/model_sweep.png).
+The model comes within 0.12-0.31 dB of the transistors at every corner and band in the same run, and
+in `make model-sweep` (runs/model_agreement.txt, the same figures) its efficiency is within 0.6-4.7
+points. It gives Pout and efficiency against VPA in runs/model_sweep.csv (doc/model_sweep.png).
 
 Bench pa measures 26 periods after drv_en and prints the change from its window before (drift): 0.01-0.18
 dB and 0.14-0.79 points in this run. Run for 1 us (`make settling`, runs/settling.txt, 2026-12-24, the
