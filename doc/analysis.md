@@ -234,3 +234,26 @@ committed):
 The metal costs 0.27-0.30 dB and 1.9-2.8 points at tt, so pout_typ would miss in band 0. The resistors
 therefore enter rb_top together with the operating point that make sweep picks with them in every bench,
 and until then the benches read optimistic by about that much.
+
+## Settling of bench pa
+
+Bench pa measures the 10 periods that end 26 periods after drv_en. We ran it for about 1 us at tt and
+ss_hot in both bands (`make settling`, runs/settling.txt, extracted core before its electromigration
+mend, 2026-12-24):
+
+| corner, band | Pout at 26 / 1 us (dBm) | efficiency at 26 / 1 us (%) | Pout settled after (periods) |
+|---|---|---|---|
+| tt, 0 | 16.20 / 16.31 | 27.66 / 27.41 | 506 |
+| tt, 1 | 16.30 / 16.42 | 31.71 / 32.42 | 676 |
+| ss_hot, 0 | 13.68 / 13.81 | 24.99 / 24.95 | 1036 |
+| ss_hot, 1 | 13.46 / 13.80 | 22.56 / 24.50 | 1316 |
+
+x and dbm settle within 16 periods and vhi within 96-286. The slow node is vcas. When M2 first
+conducts, its gate takes a charge that pulls vcas down by 55-65 mV (1.709 V against the divider's 1.772 V
+at tt in band 0, 1.543 V against 1.595 V at ss_hot in band 1, means over the windows of the same raw
+files), and rb_bias's divider restores it with its 0.2-us time constant. M2 has less overdrive until
+then, so Pout climbs by 0.11-0.34 dB over the first microsecond. At 1 us band 1's efficiency at ss_hot
+still rises by about 0.015 point every 100 periods. Bench pa's 26-period figures are therefore low in
+Pout by that much and, in band 1, low in efficiency, while its drift figure (0.01-0.18 dB between its
+last two windows) shows that the window has not settled. The mend belongs in rb_bias, whose output must
+return M2's gate charge within a few periods, or in a bench that starts vcas where it settles.

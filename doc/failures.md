@@ -267,3 +267,12 @@ are in the history.
     and 0.07 points. A first try with one drain and one source plate a unit left the metal-2 fingers at
     1.2, and its via2, drawn in the array on 0.32-um fingers, lost their cuts to Magic's via grid in
     most units, which LVS caught.
+
+## Bias settling
+
+40. **Pout climbed for a microsecond after drv_en.** Bench pa run for 1 us (make settling) rose 0.11-0.34
+    dB after its 26-period window, and band 1's efficiency at ss_hot went from 22.6% to 24.5%. The cause
+    is vcas: M2's gate charge at its first conduction pulls it 55-65 mV under the divider's value, and
+    rb_bias's divider (0.2 us with its 100-pF MIM) takes about a microsecond to restore it. Fix: not yet
+    made. rb_bias needs an output that restores the charge within a few periods, and until then bench pa
+    reads low (doc/analysis.md, "Settling of bench pa").
