@@ -371,8 +371,9 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - The finite choke returns +313 / -161 mA at the carrier to an ideal VPA.
      - serious
      - A VPA supply with its decoupling in the network, sized and stated.
-     - bench pa: not built yet
-     - no (pending)
+     - trials in doc/analysis.md ("VPA supply and its decoupling"): no decoupling tried keeps
+       efficiency within 0.5 point; the supply in bench pa: not built yet
+     - partly (pending)
    * - F5
      - The drain bank's size was never swept.
      - minor

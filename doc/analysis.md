@@ -257,3 +257,36 @@ still rises by about 0.015 point every 100 periods. Bench pa's 26-period figures
 Pout by that much and, in band 1, low in efficiency, while its drift figure (0.01-0.18 dB between its
 last two windows) shows that the window has not settled. The mend belongs in rb_bias, whose output must
 return M2's gate charge within a few periods, or in a bench that starts vcas where it settles.
+
+## VPA supply and its decoupling
+
+The finite choke returns its carrier current to VPA, which bench pa holds ideal. We put the package
+and a decoupling of the kit into copies of bench pa's deck at tt (extracted core, other blocks
+schematic, 2026-12-24, 46 runs in build/vpa_decap, not committed): a bond wire of 1 nH and 0.1 ohm
+from the source to a pad node, a cap_mim_m3_1 array from the pad node to ground with a strap of
+20-50 mohm and 30 pH, and the network fed from the pad node. The changes below are against the ideal
+supply (Pout in dB, efficiency in points).
+
+| decoupling | band 0 | band 1 |
+|---|---|---|
+| bond wire only | -1.96 / -14.4 | -1.41 / -15.0 |
+| 51 pF | -0.01 / +0.09 | -0.88 / -12.8 |
+| 100 pF | -0.07 / -0.50 | -0.17 / -3.53 |
+| 200 pF | -0.14 / -2.22 | -0.10 / -0.72 |
+| 400 pF | -0.11 / -1.06 | -0.11 / +0.44 |
+| 200 pF, 2 ohm and 600 pF damping, 50 mohm | -0.10 / -0.90 | -0.12 / -1.36 |
+| the same, 20 mohm | -0.09 / -0.70 | -0.09 / -0.86 |
+| the same, no series resistance | -0.08 / -0.57 | -0.07 / -0.51 |
+
+The bond wire and the decoupling form a tank near 350 MHz (Q about 18 with 200 pF) that rings for
+about 13 ns after the carrier starts, longer than bench pa's whole RF run. Undamped, the figures swing
+with the size and do not improve with more capacitance, so we added a damping branch (2 ohm in series
+with 600 pF). Damped, a run 80 ns longer reads the same. The choke's return current (160-220 mA RMS)
+flows through the strap's resistance, which costs 0.1-0.2 point at 20 mohm. Band 0 loses efficiency
+when inductance is added at the supply end and band 1 when it is removed, about 0.03 point per pH.
+
+Every realisable decoupling keeps Pout within 0.1 dB, and none keeps efficiency within 0.5 point in
+both bands: the best, 200 pF (110 units of 30 x 30 um) with the damping branch (330 units) and a
+20-mohm strap, costs 0.70 and 0.86 point at tt and 0.37 point at ss_hot in band 1, on 457,000 um2, 13
+times rb_core. It needs a strap well under 10 mohm, or the damping capacitance from MOS capacitors
+under the MIM array, which was not simulated. The supply is not yet in the benches.
