@@ -122,8 +122,8 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
 CI (`.ci/run`, which runs `bash setup.sh && make test`) took 879-900 s on a clean clone with an empty
 HOME on this machine's 8 cores (2026-12-24, runs/ci_time.txt), ending SIGNOFF PASS for rb_core and
 SIGNOFF OPEN for rose_band. Pinned to 2 cores (`taskset -c 0,1`) clean-clone runs took 2427-2834 s,
-over the 30-minute aim, which stays open in `signoff/pending`. One bench pa run takes 67.8 s of one core at tt
-(runs/pa_idle_step.txt): 12 s for the controller's 2-us wait at a coarse step, the rest for 26 carrier
+over the 30-minute aim, which stays open in `signoff/pending`. One bench pa run takes 67.8 s of one
+core at tt (runs/pa_idle_step.txt): 12 s for the controller's 2-us wait at a coarse step, the rest for 26 carrier
 periods.
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
@@ -132,7 +132,8 @@ the extracted core; recorded, never in CI), `make corners` (bench pa at every co
 runs/corners.txt), `make iv` and `make iv-drawn` (DC Id-Vd, drain capacitance and mA per pF of the
 core at every corner, schematic and drawn), `make bound` (band 0 with an ideal switch, doc/analysis.md),
 `make crossings` and `make robust` (recorded block and whole-circuit runs; see `runs/README.md`),
-`make model-sweep` (bench model at every corner and the model against VPA, recorded), `make rtl`
+`make model-sweep` (bench model at every corner and the model against VPA, recorded), `make settling`
+(bench pa for about 1 us at tt and ss_hot, recorded), `make rtl`
 (rb_ctrl for Icarus), `make values` (signoff's values into runs/signoff_values.csv) and
 `make datasheet` (doc/datasheet.md and its plots, from runs/ and a bench pa run at tt).
 
