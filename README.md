@@ -119,7 +119,7 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make sim     # the main job: bench pa at tt in both bands, and its results table
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
-CI (`.ci/run`, which runs `bash setup.sh && make test`) took 879-900 s on a clean clone with an empty
+CI (`.ci/run`, which runs `bash setup.sh && make test`) took 676-900 s on a clean clone with an empty
 HOME on this machine's 8 cores (2026-12-24, runs/ci_time.txt), ending SIGNOFF PASS for rb_core and
 SIGNOFF OPEN for rose_band. Pinned to 2 cores (`taskset -c 0,1`) clean-clone runs took 2427-2834 s,
 over the 30-minute aim, which stays open in `signoff/pending`. One bench pa run takes 67.8 s of one

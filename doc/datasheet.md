@@ -53,8 +53,8 @@ VPA (1.35-1.65 V) reaches the drain through the choke only.
 
 After reset, after pd falls and after every band change, the controller waits 100 clocks (2 us at
 50 MHz) before it raises the driver enable. The wait covers the load-bank gates, the relaxation of
-their terminals through their bias resistors (about 0.4 us by estimate; the recorded settling run is
-still open in `signoff/pending`) and the cascode bias after reset. A band change while transmitting
+their terminals through their bias resistors (about 0.4 us by estimate) and the cascode bias after
+reset. A band change while transmitting
 drops the enable first, then moves the banks, then waits again. A pd pulse shorter than one clock
 still restarts the whole sequence.
 
@@ -113,6 +113,14 @@ schematics, the model against that circuit, the RTL, or the routed controller.
 | vmim | <= 5.0 V | 2.4 GHz | 1.91 | 1.61 | 1.98 | 2.3 | 2.46 | 2.54 | extracted rb_core, rest schematic | met |
 | vmim | <= 5.0 V | 1.95 GHz | 2.22 | 1.68 | 2.12 | 2.55 | 2.71 | 2.29 | extracted rb_core, rest schematic | met |
 
+
+Bench pa takes its figures 26 carrier periods after the driver enable. Run for 1 us at tt and ss_hot
+(`make settling`, runs/settling.txt, extracted core before its electromigration mend), Pout ends 0.11 to
+0.34 dB higher, band 1's efficiency at ss_hot 24.5% instead of 22.6%, and band 0's 0.04 point lower,
+because vcas recovers slowly from the charge M2's gate takes at its first conduction. The extraction
+holds capacitance only: the switch path's metal, 0.19 ohm by hand, costs 0.27 to 0.30 dB and 1.9 to 2.8
+points at tt in a trial run, and the VPA bond wire with the best decoupling tried costs 0.70 to 0.86
+point (doc/analysis.md). Neither is in the table yet.
 
 ### Rows not met
 
