@@ -290,3 +290,19 @@ both bands: the best, 200 pF (110 units of 30 x 30 um) with the damping branch (
 20-mohm strap, costs 0.70 and 0.86 point at tt and 0.37 point at ss_hot in band 1, on 457,000 um2, 13
 times rb_core. It needs a strap well under 10 mohm, or the damping capacitance from MOS capacitors
 under the MIM array, which was not simulated. The supply is not yet in the benches.
+
+As a probe we replaced rb_bias with an ideal source of 63/64 VDRV (no output resistance, no ripple) in
+copies of CI's bench pa decks (extracted core, 2026-12-24, build/stiff, not committed):
+
+| corner, band | Pout, rb_bias / ideal vcas (dBm) | efficiency, rb_bias / ideal vcas (%) | drift, ideal vcas (dB) |
+|---|---|---|---|
+| tt, 0 | 16.19 / 16.28 | 27.59 / 26.63 | 0.13 |
+| tt, 1 | 16.30 / 16.41 | 31.67 / 32.65 | 0.03 |
+| ss_hot, 0 | 13.67 / 13.85 | 24.92 / 24.63 | 0.16 |
+| ss_hot, 1 | 13.45 / 13.91 | 22.54 / 25.84 | 0.04 |
+
+A stiff vcas lifts band 1 at ss_hot over 25% and costs band 0 up to a point, because without vcas's
+ripple M2's overdrive no longer follows the drain. Band 0 still drifts by 0.13-0.16 dB with it, so vhi
+(settled after 116-176 periods) is band 0's slow node. The ideal source stands for no circuit of the
+kit; a vcas driver that is stiff at low frequency and keeps the ripple at the carrier is the lever it
+points to, for the attempts of the next pick.
