@@ -248,7 +248,9 @@ mend, 2026-12-24):
 | ss_hot, 0 | 13.68 / 13.81 | 24.99 / 24.95 | 1036 |
 | ss_hot, 1 | 13.46 / 13.80 | 22.56 / 24.50 | 1316 |
 
-x and dbm settle within 16 periods and vhi within 96-286. The slow node is vcas. When M2 first
+x and dbm settle within 16 periods and vhi within 96-286. The second harmonic in band 1 at tt, the row
+with the thinnest margin that bench pa meets, stays between -30.38 and -30.33 dBc over the microsecond
+(the same raw file, 10-period windows). The slow node is vcas. When M2 first
 conducts, its gate takes a charge that pulls vcas down by 55-65 mV (1.709 V against the divider's 1.772 V
 at tt in band 0, 1.543 V against 1.595 V at ss_hot in band 1, means over the windows of the same raw
 files), and rb_bias's divider restores it with its 0.2-us time constant. M2 has less overdrive until
