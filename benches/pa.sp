@@ -22,7 +22,7 @@
 .param tq = {tlogic + 75p}
 .param ten = {1.5*tclk + (nwait + 2 + band)*tclk + tq}
 * carrier from 1 ns before drv_en; nper periods after it (benches/drawn.toml's settle runs longer)
-.param nper = 26
+.param nper = 60
 .param nrun = {nper}
 .param tstop = {ten + nrun*tp}
 * The step control changes 2 ns before drv_en (see .control), when this marker crosses 0.5 V.
@@ -62,6 +62,15 @@ ren drv_en en 1k
 rbank bankp bank 1k
 
 xtop carrier en bank drain x o vdrv 0 rb_top
+
+* SETTLED START OF VCAS
+* M2's first conduction takes about 6 pC of gate charge from vcas, which rb_bias's divider returns only
+* after about 1 us. The bench holds vcas at its own DC value through 10 nF for the first four periods
+* and lets go over the next ten, so the window sees vcas where it settles. This is not part of the IP.
+chold vhold 0 10n
+rhold vhold 0 1g
+vhold_g ghold 0 pwl(0 10 {ten+4*tp} 10 {ten+6*tp} 1 {ten+8*tp} 0.1 {ten+10*tp} 0.01 {ten+12*tp} 0.001 {ten+14*tp} 0)
+bhold xtop.vcas vhold i = v(ghold)*(v(xtop.vcas)-v(vhold))
 xnet vpa drain x o rf 0 rb_network fb={fc}
 rload rf 0 50
 
@@ -76,7 +85,7 @@ rload rf 0 50
 .save v(vdrv) v(rf) v(drain) v(xtop.gsw) v(xtop.vcas) v(vpa) i(vpa) i(vdrv) v(xtop.xcore.mid)
 + v(xtop.xcore.db) v(xtop.gd) v(xtop.xlb.t) v(xtop.xlb.g1) v(xtop.xlb.m) v(xtop.xlb.g2) v(x)
 + v(xtop.xlb.pw1) v(xtop.xlb.dnw1) v(xtop.xlb.pw2) v(xtop.xlb.dnw2) v(xtop.xcore.dbm) v(xtop.xlb.n1)
-+ v(xtop.xlb.n2) v(xtop.xlb.vhi) v(en) v(rfph)
++ v(xtop.xlb.n2) v(xtop.xlb.vhi) v(en) v(rfph) v(xnet.vpad) v(xnet.xdc.vdc) v(xnet.xdc.ndamp)
 .options method=gear reltol=1e-4
 .tran {tidle} {tstop}
 
@@ -145,6 +154,8 @@ let st_mim_lb3 = abs(v(xtop.xlb.n2) - v(xtop.xlb.t))
 let st_mim_dn1 = abs(v(xtop.xlb.dnw1) - v(vdrv))
 let st_mim_dn2 = abs(v(xtop.xlb.dnw2) - v(vdrv))
 let st_mim_hi = abs(v(xtop.xlb.vhi) - v(vdrv))
-write pa.raw v_rf v_drain v_gsw v_vcas v_x v_vhi v_dbm vs_vpa is_vpa vs_vdrv is_vdrv st_thin_m1 st_thick_m2 st_thick_mdb st_mim_cd1 st_mim_cd2 st_mim_bias st_thick_lb1t st_thick_lb1m st_thick_lb2m st_thick_lb2b st_lbvgs_1t st_lbvgs_1m st_lbvgs_2m st_lbvgs_2b st_pwdn_1 st_pwdn_2 st_pwdn_j1t st_pwdn_j1m st_pwdn_j2m st_pwdn_j2b st_pwdn_s1 st_pwdn_s2 st_mim_lb1 st_mim_lb2 st_mim_lb3 st_mim_dn1 st_mim_dn2 st_mim_hi
+let st_mim_vpa = abs(v(xnet.xdc.vdc))
+let st_mim_damp = abs(v(xnet.xdc.ndamp))
+write pa.raw v_rf v_drain v_gsw v_vcas v_x v_vhi v_dbm vs_vpa is_vpa vs_vdrv is_vdrv st_thin_m1 st_thick_m2 st_thick_mdb st_mim_cd1 st_mim_cd2 st_mim_bias st_thick_lb1t st_thick_lb1m st_thick_lb2m st_thick_lb2b st_lbvgs_1t st_lbvgs_1m st_lbvgs_2m st_lbvgs_2b st_pwdn_1 st_pwdn_2 st_pwdn_j1t st_pwdn_j1m st_pwdn_j2m st_pwdn_j2b st_pwdn_s1 st_pwdn_s2 st_mim_lb1 st_mim_lb2 st_mim_lb3 st_mim_dn1 st_mim_dn2 st_mim_hi st_mim_vpa st_mim_damp
 .endc
 .end

@@ -1,4 +1,4 @@
-* rb_network: lumped choke, series C0-L0 and L-match to 50 ohm (off-core parts, Q 20 at the band)
+* rb_network: lumped choke, series C0-L0, L-match to 50 ohm (off-core parts, Q 20 at the band) and the VPA supply
 
 * L-MATCH
 * low-pass, 50 ohm to 7 ohm at 2.4 GHz: Q 2.48, shunt C 20.2 ohm at rf, series L 17.4 ohm at o.
@@ -14,14 +14,24 @@
 * L0 for a loaded Q of 4.9 at 2.4 GHz with the losses of L0 and the match's L counted (ql_loaded of bench pa)
 .param rb_l0 = 3.49n
 
+* VPA SUPPLY
+* bond wire to the supply pad, and the on-chip decoupling's strap (rb_vpadc below)
+.param rb_bond_l = 1n
+.param rb_bond_r = 0.1
+.param rb_dc_esl = 30p
+
 * CHOKE
-* finite DC feed, H = L0/Lc from spice/rb_banks.spice
-.param rb_lc = {rb_l0/rb_h}
+* finite DC feed, H = L0/Lc from spice/rb_banks.spice. The decoupling's strap inductance is in the
+* choke's return at the carrier, so it counts as part of Lc.
+.param rb_lc = {rb_l0/rb_h - rb_dc_esl}
 
 * Each inductor's series resistance is w*L/20 at the band, at DC and at every harmonic alike, so the
 * choke's DC loss is counted too. C0 comes from spice/rb_banks.spice.
 .subckt rb_network vpa drain x o rf vss fb=2.4e9
-lc vpa nlc {rb_lc}
+rbond vpa nbond {rb_bond_r}
+lbond nbond vpad {rb_bond_l}
+xdc vpad vss rb_vpadc
+lc vpad nlc {rb_lc}
 rlc nlc drain {2*3.14159265*fb*rb_lc/20}
 c0 drain x {rb_c0}
 l0 x nl0 {rb_l0}
@@ -31,3 +41,78 @@ rlms nlms ndc {2*3.14159265*fb*rb_lms/20}
 cdc ndc rf {rb_cdc}
 cms rf vss {rb_cms}
 .ends rb_network
+
+* rb_vpadc: VPA decoupling on chip, at the choke's supply end
+.subckt rb_vpadc vpad vss
+
+* STRAP
+* pad to the array on the top metals
+rstrap vpad nstrap 20m
+lstrap nstrap vdc {rb_dc_esl}
+
+* ARRAY
+* 200 pF as 110 units of 30 x 30 um, the largest the kit's generator draws
+xc1 vdc vss rb_vpadc_row
+xc2 vdc vss rb_vpadc_row
+xc3 vdc vss rb_vpadc_row
+xc4 vdc vss rb_vpadc_row
+xc5 vdc vss rb_vpadc_row
+xc6 vdc vss rb_vpadc_row
+xc7 vdc vss rb_vpadc_row
+xc8 vdc vss rb_vpadc_row
+xc9 vdc vss rb_vpadc_row
+xc10 vdc vss rb_vpadc_row
+xc11 vdc vss rb_vpadc_row
+
+* DAMPING
+* The bond wire and the array ring near 350 MHz for longer than the bench runs. 2 ohm with 600 pF
+* damps the tank and leaves the carrier to the array.
+xrd vpad ndamp sky130_fd_pr__res_generic_po w=50 l=2
+xd1 ndamp vss rb_vpadc_row
+xd2 ndamp vss rb_vpadc_row
+xd3 ndamp vss rb_vpadc_row
+xd4 ndamp vss rb_vpadc_row
+xd5 ndamp vss rb_vpadc_row
+xd6 ndamp vss rb_vpadc_row
+xd7 ndamp vss rb_vpadc_row
+xd8 ndamp vss rb_vpadc_row
+xd9 ndamp vss rb_vpadc_row
+xd10 ndamp vss rb_vpadc_row
+xd11 ndamp vss rb_vpadc_row
+xd12 ndamp vss rb_vpadc_row
+xd13 ndamp vss rb_vpadc_row
+xd14 ndamp vss rb_vpadc_row
+xd15 ndamp vss rb_vpadc_row
+xd16 ndamp vss rb_vpadc_row
+xd17 ndamp vss rb_vpadc_row
+xd18 ndamp vss rb_vpadc_row
+xd19 ndamp vss rb_vpadc_row
+xd20 ndamp vss rb_vpadc_row
+xd21 ndamp vss rb_vpadc_row
+xd22 ndamp vss rb_vpadc_row
+xd23 ndamp vss rb_vpadc_row
+xd24 ndamp vss rb_vpadc_row
+xd25 ndamp vss rb_vpadc_row
+xd26 ndamp vss rb_vpadc_row
+xd27 ndamp vss rb_vpadc_row
+xd28 ndamp vss rb_vpadc_row
+xd29 ndamp vss rb_vpadc_row
+xd30 ndamp vss rb_vpadc_row
+xd31 ndamp vss rb_vpadc_row
+xd32 ndamp vss rb_vpadc_row
+xd33 ndamp vss rb_vpadc_row
+.ends rb_vpadc
+
+* ten 30-um MIM units in parallel
+.subckt rb_vpadc_row a b
+xu0 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu1 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu2 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu3 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu4 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu5 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu6 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu7 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu8 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xu9 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends rb_vpadc_row

@@ -1,10 +1,16 @@
 * rb_top: Rose Band, the leaf blocks wired
 .subckt rb_top carrier en bank drain x o vdrv vss
 xdrv carrier en gsw vdrv vss rb_driver
-xcore drain gsw vcas gd vss rb_core
+xcore dcore gsw vcas gd score rb_core
 xbias vdrv vcas vss rb_bias
 xbdrv bank gd gl vdrv vss rb_bankdrv
 xlb drain x gl vdrv vss rb_lbank
+
+* SWITCH-PATH METAL
+* The core's extraction holds capacitance only. Its drain and ground straps, estimated from the layout
+* script's squares and vias, are carried here so every bench sees them.
+rtd drain dcore 0.13
+rts score vss 0.06
 
 * PADS AND TRUNKS OUTSIDE THE CORE
 * The drain strap and the gate comb are inside rb_core and come with its extraction.
