@@ -11,7 +11,7 @@
 #   make corners  bench pa at every corner and band on the extracted core -> runs/corners.txt
 #   make crossings  each block's shortest bench at the crossings of the ranges -> runs/crossings.txt
 #   make robust  whole circuit through a stuck carrier, a band change and a power-down -> runs/robust.txt
-#   make settling  bench pa for about 1 us at tt and ss_hot in both bands -> runs/settling.txt
+#   make settling  bench pa against its deck run ten times as long, tt and ss_hot, both bands -> runs/settling.txt
 #   make model-sweep  bench model at every corner and band (runs/model_agreement.txt), then the model over
 #                VPA 1.35-1.65 V from each corner's block runs -> runs/model_sweep.csv, doc/model_sweep.png
 #   make values  signoff run's values (build/signoff/rose_band, from make test) -> runs/signoff_values.csv

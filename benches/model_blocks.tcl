@@ -103,8 +103,21 @@ proc ::blocks::ngspice {folder name deck required} {
     return [finish [start $folder $name $deck] $folder $name $required]
 }
 
+# The switch-path metal that rb_top carries outside the extraction goes into every core deck too.
 proc ::blocks::head {header netlist title} {
-    return "* $title\n.include \"$header\"\n.include \"$netlist\"\n"
+    lassign [trunk] rtd rts
+    return "* $title\n.include \"$header\"\n.include \"$netlist\"\n.param rtd=$rtd rts=$rts\n"
+}
+
+proc ::blocks::trunk {} {
+    variable root
+    set f [open [file join $root spice rb_top.spice]]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^rtd drain dcore (\S+)$} $text -> rtd] || ![regexp -line {^rts score vss (\S+)$} $text -> rts]} {
+        error "spice/rb_top.spice has no rtd or rts trunk resistor"
+    }
+    return [list $rtd $rts]
 }
 
 proc ::blocks::num {value} {
@@ -132,7 +145,9 @@ vgd gd 0 0
 xbias vdrv vcas 0 rb_bias
 * M2's gate current (and, with a DC value, vcas lowered by it)
 vmeas vcas vcasc 0
-xcore d g vcasc gd 0 rb_core
+rtd d dcore {rtd}
+rts score 0 {rts}
+xcore dcore g vcasc gd score rb_core
 * a second divider alone: its output resistance and capacitance
 xbias2 vdrv vc2 0 rb_bias
 vx2 vc2 0 dc {63/64*vdd} ac 0
@@ -215,7 +230,9 @@ xbias vdrv vcas 0 rb_bias
 vg g 0 pulse(0 {vdd} 100p 50p 50p 150p 10)
 vd d 0 {vpa}
 vgd gd 0 0
-xcore d g vcas gd 0 rb_core
+rtd d dcore {rtd}
+rts score 0 {rts}
+xcore dcore g vcas gd score rb_core
 
 .control
 set num_threads=1

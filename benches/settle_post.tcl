@@ -58,8 +58,8 @@ foreach {col name tol} {1 pout_dbm 0.02 2 eff_pct 0.1 3 x_v 0.05 4 vhi_v 0.05 5 
         if {abs([lindex $row $col] - [lindex $last $col]) > $tol} break
         set settled [lindex $row 0]
     }
-    set at26 [lindex [lsearch -inline -index 0 -integer $rows 26] $col]
+    set at60 [lindex [lsearch -inline -index 0 -integer $rows 60] $col]
     puts "settle_${name}_periods = $settled"
     puts "${name}_last = [format %.6g [lindex $last $col]]"
-    if {$at26 ne ""} { puts "${name}_at26 = [format %.6g $at26]" }
+    if {$at60 ne ""} { puts "${name}_at60 = [format %.6g $at60]" }
 }

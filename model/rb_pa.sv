@@ -45,10 +45,10 @@
 // v C_d(v) from 0 to v_on (printed with +rb_pa_verbose), and the middle node's charge, which M1 dumps; the
 // integration counts both in the switch's power.
 //
-// vcas comes from rb_bias's divider (V_div, R_div, C_div from the block run) and starts at its DC value
-// with the middle node at its DC level, as bench pa starts from power-down; R_div C_div (0.2 us) is far
-// longer than the run, so the charge M2's gate takes stays on vcas. VCAS_SETTLED = 1 starts vcas where
-// its mean is V_div, as after microseconds.
+// vcas comes from rb_bias's divider (V_div, R_div, C_div from the block run). R_div C_div (0.2 us) is far
+// longer than the run, so the charge M2's gate takes would stay on vcas; bench pa holds vcas at its DC
+// value through the first periods, and VCAS_SETTLED = 1 likewise starts vcas where its mean is V_div.
+// VCAS_SETTLED = 0 starts it at its DC value with the middle node at its DC level, as from power-down.
 //
 // The gate: the driver block run's edges as exponentials (RC) of time constant (10-90% time)/ln 9, 50%
 // points duty x T apart, up to the block run's top between its 90% points (M1's drain lifts the gate
@@ -91,9 +91,9 @@ module rb_pa (
 
     // INTEGRATION (RK4)
     parameter integer STEPS   = 800;    // time steps per carrier period
-    parameter integer PERIODS = 26;     // periods from power-down, as bench pa
+    parameter integer PERIODS = 60;     // periods from power-down, as bench pa
     parameter integer WINDOW  = 10;     // last periods measured, as meas/pa_post.tcl
-    parameter bit     VCAS_SETTLED = 0; // 1: vcas starts where its mean is the divider's value
+    parameter bit     VCAS_SETTLED = 1; // vcas starts where its mean is the divider's value, as bench pa
 
     // ------------------------------------------------------------------------------------------------
     // THE PARAMETER FILE: "name value" a line, '#' starts a comment line

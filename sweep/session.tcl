@@ -1,3 +1,4 @@
+package require md5
 namespace eval session {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable blocks {rb_driver rb_core rb_bias rb_lbank rb_bankdrv}
@@ -69,6 +70,13 @@ proc session::use_extracted {{trials {}}} {
     }
 }
 
+# a core netlist of its own (a drawn variant) in place of build/extracted/rb_core.spice
+proc session::use_core {path} {
+    variable override
+    if {![file exists $path]} { error "no core netlist $path" }
+    dict set override rb_core [file normalize $path]
+}
+
 # POINTS
 # every combination of the axes after the fixed pairs, tagged p1, p2, ...
 proc session::points {axes {fixed {}}} {
@@ -85,67 +93,81 @@ proc session::points {axes {fixed {}}} {
 }
 
 # DECK
-# pa.sp's circuit and its vector lines
-proc session::bench {} {
+# bench pa's own deck for one point, as signoff runs it: the corner's header, the blocks (or their
+# trial files), the point's bank values written over spice/rb_banks.spice, the controller's compiled
+# file linked into the folder (ngspice lowers the case of a path in sim_args) and the raw file named
+# after the point.
+proc session::banks {path params} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    foreach {name value} $params {
+        if {![regsub -line "^\\.param $name = .*$" $text ".param $name = $value" text]} {
+            error "session: [file tail $path] has no .param $name"
+        }
+    }
+    return $text
+}
+
+proc session::deck {c band tag params sdir extra} {
     variable root
+    variable blocks
     variable override
     set f [open [file join $root benches pa.sp]]
     set lines [split [read $f] \n]
     close $f
-    set circuit {}
-    set vectors {}
-    set where circuit
-    foreach line [lrange $lines 1 end] {
-        if {[string match .control* $line]} { set where control; continue }
-        if {$where eq "circuit"} {
-            if {[string match .end $line]} continue
-            regsub {^\.include \.\./} $line ".include $root/" line
-            if {[regexp {^\.include .*/spice/(\w+)\.spice$} $line -> name] && [dict exists $override $name]} {
-                set line ".include [dict get $override $name]"
-            }
-            lappend circuit $line
-        } elseif {[regexp {^(let |\*)} $line]} {
-            lappend vectors $line
-        } elseif {[regexp {^write pa\.raw (.*)$} $line -> names]} {
-            set written $names
-        }
-    }
-    if {![info exists written]} { error "session: benches/pa.sp has no 'write pa.raw' line" }
-    return [list [join $circuit \n] [join $vectors \n] $written]
-}
-
-# A session loads the kit once and moves from point to point by alterparam and reset, so a point
-# costs one transient and no model load.
-proc session::deck {c band points extra} {
-    variable root
-    variable blocks
-    variable override
-    lassign [bench] circuit vectors written
+    set vvp [file join $root build rtl rb_ctrl.vvp]
+    if {![file exists $vvp]} { error "session: no $vvp; run make rtl" }
+    set link [file join $sdir cosim0]
+    if {![file exists $link]} { file link -symbolic $link $vvp }
     set d [header $c]
     append d ".param band=$band\n"
     foreach b $blocks {
         set path [expr {[dict exists $override $b] ? [dict get $override $b] : [file join $root spice $b.spice]}]
         append d ".include $path\n"
     }
-    append d "$circuit\n$extra\n"
-    append d ".control\nset num_threads=1\n"
-    foreach p $points {
-        lassign $p tag params
-        foreach {name value} $params { append d "alterparam $name = $value\n" }
-        append d "reset\nrun\n$vectors\nwrite pt_$tag.raw $written\necho \"DONE $tag\"\ndestroy all\n"
+    # the included project files' content, so that a reused folder ran the same circuit
+    set files [lmap b $blocks { expr {[dict exists $override $b] ? [dict get $override $b] : [file join $root spice $b.spice]} }]
+    foreach name {rb_top rb_network rb_banks} {
+        lappend files [expr {[dict exists $override $name] ? [dict get $override $name] : [file join $root spice $name.spice]}]
     }
-    append d ".endc\n.end\n"
+    set sum {}
+    foreach path $files {
+        set f [open $path]
+        append sum [md5::md5 -hex [read $f]] " "
+        close $f
+    }
+    append d "* content [string trim $sum]\n"
+    set written 0
+    foreach line [lrange $lines 1 end] {
+        if {$line eq ".end"} continue
+        regsub {^\.include \.\./} $line ".include $root/" line
+        if {[regexp {^\.include .*/spice/(\w+)\.spice$} $line -> name]} {
+            set path [expr {[dict exists $override $name] ? [dict get $override $name] : [file join $root spice $name.spice]}]
+            if {$name eq "rb_banks"} {
+                set line [banks $path $params]
+            } else {
+                set line ".include $path"
+            }
+        }
+        regsub {(sim_args=\[")[^"]+("\])} $line {\1./cosim0\2} line
+        if {[regsub {^write pa\.raw } $line "write pt_$tag.raw " line]} { set written 1 }
+        if {[string match .control* $line]} { append d "$extra\n" }
+        append d "$line\n"
+    }
+    if {!$written} { error "session: benches/pa.sp has no 'write pa.raw' line" }
+    append d ".end\n"
     return $d
 }
 
 # RUN
 # tag to {ok figures} or {failed reason}
-proc session::run {dir cname band points {jobs 4} {extra ""}} {
+# With reuse, a folder whose session decks equal the new ones and hold every raw file is read again
+# rather than run.
+proc session::run {dir cname band points {jobs 4} {extra ""} {reuse 0}} {
     variable root
     variable carrier
     set c [dict get [corners] $cname]
-    file delete -force $dir
-    file mkdir $dir
     # Without these lines the ff models fail ngspice's model check.
     set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
     set n [expr {min($jobs, [llength $points])}]
@@ -155,15 +177,41 @@ proc session::run {dir cname band points {jobs 4} {extra ""}} {
         lset chunks [expr {$k % $n}] [concat [lindex $chunks [expr {$k % $n}]] [list $p]]
         incr k
     }
-    set pids {}
+    set same [expr {$reuse && [file isdirectory $dir]}]
+    if {!$same} { file delete -force $dir }
+    set decks [dict create]
     for {set s 0} {$s < $n} {incr s} {
         set sdir [file join $dir s$s]
         file mkdir $sdir
-        set f [open [file join $sdir .spiceinit] w]; puts -nonewline $f $init; close $f
-        set f [open [file join $sdir session.sp] w]
-        puts -nonewline $f [deck $c $band [lindex $chunks $s] $extra]
-        close $f
-        lappend pids [exec sh -c "cd '$sdir' && exec ngspice -b session.sp > session.log 2>&1" &]
+        foreach p [lindex $chunks $s] {
+            lassign $p tag params
+            set text [deck $c $band $tag $params $sdir $extra]
+            dict set decks $tag $text
+            if {$same} {
+                if {[catch {open [file join $sdir pt_$tag.sp]} f]} { set same 0; continue }
+                set old [read $f]
+                close $f
+                if {$old ne $text || ![file exists [file join $sdir pt_$tag.raw]]} { set same 0 }
+            }
+        }
+    }
+    set pids {}
+    if {!$same} {
+        for {set s 0} {$s < $n} {incr s} {
+            set sdir [file join $dir s$s]
+            set f [open [file join $sdir .spiceinit] w]; puts -nonewline $f $init; close $f
+            set script {}
+            foreach p [lindex $chunks $s] {
+                set tag [lindex $p 0]
+                file delete [file join $sdir pt_$tag.raw]
+                set f [open [file join $sdir pt_$tag.sp] w]
+                puts -nonewline $f [dict get $decks $tag]
+                close $f
+                append script "ngspice -b pt_$tag.sp > pt_$tag.log 2>&1\n"
+            }
+            set f [open [file join $sdir run.sh] w]; puts -nonewline $f $script; close $f
+            lappend pids [exec sh -c "cd '$sdir' && exec sh run.sh" &]
+        }
     }
     # wait for every session
     while 1 {
@@ -186,7 +234,7 @@ proc session::run {dir cname band points {jobs 4} {extra ""}} {
             set tag [lindex $p 0]
             set raw [file join $sdir pt_$tag.raw]
             if {![file exists $raw]} {
-                dict set out $tag [list failed "no raw file (session log: $sdir/session.log)"]
+                dict set out $tag [list failed "no raw file (log: $sdir/pt_$tag.log)"]
                 continue
             }
             if {[catch {exec tclsh [file join $root meas pa_post.tcl] -raw $raw -freq $freq} res]} {
