@@ -16,7 +16,8 @@
 #                VPA 1.35-1.65 V from each corner's block runs -> runs/model_sweep.csv, doc/model_sweep.png
 #   make values  signoff run's values (build/signoff/rose_band, from make test) -> runs/signoff_values.csv
 #   make datasheet  doc/datasheet.md and its plots from runs/ and a bench pa run at tt (doc/datasheet.tcl)
-#   make layout  rb_core's GDS from layout/rb_core.tcl (build/layout/rb_core.gds); make layout-png its picture
+#   make layout  rb_core's drain bank in spice/rb_core.spice (layout/dbank.tcl), then its GDS from layout/rb_core.tcl
+#                (build/layout/rb_core.gds); make layout-png its picture
 #
 # Needs: signoff (the project's sign-off command), ngspice, tclsh, the sky130A kit under $PDK_ROOT.
 
@@ -118,7 +119,10 @@ build/rtl/rb_ctrl.vvp: rtl/rb_ctrl.sv
 	iverilog -g2012 -o $@ rtl/rb_ctrl.sv
 
 .PHONY: layout layout-png
+# The DRAIN BANK section of spice/rb_core.spice is rewritten from spice/rb_banks.spice first, so that
+# schematic and layout always draw the same bank.
 layout:
+	$(TCLSH) layout/dbank.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/rb_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }

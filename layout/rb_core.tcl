@@ -3,13 +3,24 @@ set m1_cols 24                  ;# 24 units of 50 um in one row, as wide as M2 a
 set m1_rows 1
 set m2_cols 16                  ;# 96 units of 100 um
 set m2_rows 6
-set db_cols 4                   ;# drain-bank switch, 12 units of 100 um
-set db_rows 3
+set db_cols 4                   ;# drain-bank switch, rows of four units of 100 um
 set mim_side 25
 set r_balance 150
 set r_hold 100
 
-set out build/layout/rb_core.gds
+# BANK SIZE
+# The drain bank's size comes from spice/rb_banks.spice, or from the file in RB_CORE_BANKS, and the GDS
+# goes to RB_CORE_GDS if set. The old GDS is removed first, so that a script error leaves none.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout dbank.tcl]
+set banks [file join $root spice rb_banks.spice]
+set out [file join $root build layout rb_core.gds]
+if {[info exists ::env(RB_CORE_BANKS)]} { set banks $::env(RB_CORE_BANKS) }
+if {[info exists ::env(RB_CORE_GDS)]} { set out $::env(RB_CORE_GDS) }
+file delete $out
+if {[catch {dbank::size $banks} size]} { error "rb_core.tcl: $size" }
+set db_units [dict get $size db_units]     ;# MIM units at each stack position
+set db_rows [dict get $size db_rows]
 
 # UNIT GEOMETRY
 # Fixed by the generators for these sizes: strip centres, gate pad bars and the tap ring's metal.
@@ -347,8 +358,11 @@ foreach {a b} [list 0.2 [expr {$w2/2-1.2}] [expr {$w2/2+1.2}] [expr {$w2-0.2}]] 
 }
 
 # DRAIN BANK
-# MIM geometry from the generator: bottom plate (metal 3) reaches side/2 + 0.93 and side/2 + 0.2,
-# the top plate's metal 4 ends at side/2 - 0.925, the bottom plate's metal 4 strip starts at side/2 + 0.43.
+# MIM geometry from the generator, from the cell's origin: the bottom plate (metal 3) reaches side/2 +
+# 0.93 across and side/2 + 0.2 up and down, the top plate's metal 4 runs from -(side/2 + 0.535) to side/2
+# - 0.925, and the bottom plate's metal-4 strip from side/2 + 0.43 to side/2 + 0.91. Each stack position
+# is a column of db_units units hanging from the top of the array, joined across the 1.6-um gaps on
+# both plates over their whole width.
 set rx_hold [expr {$w2 + 6.5}]
 set rx_2 [expr {$w2 + 9.5}]
 set rx_1 [expr {$w2 + 12.5}]
@@ -359,13 +373,29 @@ set cd1_x [expr {$w2 + 16.0 + $plate}]
 set cd2_x [expr {$cd1_x + 2*$plate + 3.2}]
 set cd_y [expr {$m2_top - $mim_side/2.0 - 0.2}]
 set cd_half [expr {$mim_side/2.0 - 0.195}]
-put_cell rb_core_mim $cd1_x $cd_y
-put_cell rb_core_mim $cd2_x $cd_y
+set mim_pitch [expr {$mim_side + 2.0}]
+set cd_ys {}
+for {set u 0} {$u < $db_units} {incr u} {lappend cd_ys [expr {$cd_y - $u*$mim_pitch}]}
+set cd_low [lindex $cd_ys end]
+set stack_bot [expr {$cd_low - $mim_side/2.0 - 0.2}]
+foreach y $cd_ys {
+    put_cell rb_core_mim $cd1_x $y
+    put_cell rb_core_mim $cd2_x $y
+}
+foreach x [list $cd1_x $cd2_x] {
+    foreach upper [lrange $cd_ys 0 end-1] lower [lrange $cd_ys 1 end] {
+        set lo [expr {$lower + $mim_side/2.0 - 0.5}]
+        set hi [expr {$upper - $mim_side/2.0 + 0.5}]
+        fill_box metal3 [expr {$x - $plate}] $lo [expr {$x + $plate}] $hi
+        fill_box metal4 [expr {$x - $mim_side/2.0 - 0.535}] $lo [expr {$x + $mim_side/2.0 - 0.925}] $hi
+        fill_box metal4 [expr {$x + $mim_side/2.0 + 0.43}] $lo [expr {$x + $mim_side/2.0 + 0.91}] $hi
+    }
+}
 
-# drain to cd1's top plate and up to the drain bus
+# drain to cd1's top plates and up to the drain bus, cd1's bottom plates to cd2's top plates
 fill_box metal4 [expr {$w2 + 0.1}] [expr {$cd_y-$cd_half}] [expr {$cd1_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
 fill_box metal4 [expr {$w2 + 0.1}] [expr {$cd_y+$cd_half-1.0}] [expr {$w2 + 5.0}] $top_hi
-fill_box metal4 [expr {$cd1_x + $mim_side/2.0 + 0.43}] [expr {$cd_y-$cd_half}] [expr {$cd2_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
+fill_box metal4 [expr {$cd1_x + $mim_side/2.0 + 0.43}] [expr {$cd_low-$cd_half}] [expr {$cd2_x - $mim_side/2.0 + 2.0}] [expr {$cd_y+$cd_half}]
 
 # balancing and hold resistors, tops level with the array
 set r_top $m2_top
@@ -415,18 +445,59 @@ fill_box via3 [expr {$rx_1-0.2}] [expr {$t-0.3}] [expr {$rx_1+0.2}] [expr {$t+0.
 fill_box metal3 [expr {$rx_1-0.35}] [expr {$t-0.45}] [expr {$rx_1+0.35}] [expr {$t+0.45}]
 fill_box metal2 [expr {$rx_1-0.3}] [expr {$t-0.4}] [expr {$rx_1+0.3}] [expr {$t+0.4}]
 
-# bank switch under cd2, drains up into cd2's bottom plate
-set db_w [expr {$db_cols*[pitch_x m2]}]
-set db_x0 [expr {$cd2_x - $db_w/2 + [pitch_x m2]/2}]
-set db_top [expr {$cd_y - $mim_side/2.0 - 0.2 - 4.0}]
-set db_y0 [expr {$db_top - ($db_rows - 0.5)*[pitch_y m2]}]
-set gd_x1 [expr {$db_x0 - [pitch_x m2]/2 - 0.6}]
-set gd_x0 [expr {$gd_x1 - 3.0}]
-lassign [switch_array m2 rb_core_m2u $db_cols $db_rows $db_x0 $db_y0 $gd_x0 $gd_x1 \
-    [expr {$cd_y - $mim_side/2.0 + 1.0}]] db_xs db_ys
+# BANK SWITCH
+# One block of db_rows rows of four under cd2, its drains up into cd2's bottom plate. Where that is too
+# tall for the space under the MIMs, the rows go into blocks side by side from the resistors on, with a
+# db bus on metal 3 above them and a gd bar on metal 4 across their gate strips.
+set px [pitch_x m2]
+set py [pitch_y m2]
+set db_w [expr {$db_cols*$px}]
+set floor [expr {$vss_top + 1.5}]
+for {set blocks 1} {1} {incr blocks} {
+    set block_rows [expr {($db_rows + $blocks - 1)/$blocks}]
+    set db_top [expr {$stack_bot - ($blocks > 1 ? 5.0 : 4.0)}]
+    if {$db_top - $block_rows*$py >= $floor} break
+    if {$block_rows == 1} {
+        error "rb_core.tcl: no room for a row of the bank switch under $db_units MIM units"
+    }
+}
+if {$blocks == 1} {
+    set gd_x0s [list [expr {$cd2_x - $db_w/2 - 3.6}]]
+    set drain_top [expr {$cd_low - $mim_side/2.0 + 1.0}]
+} else {
+    set gd_x0s {}
+    for {set b 0} {$b < $blocks} {incr b} {lappend gd_x0s [expr {$w2 + 16.0 + $b*($db_w + 4.2)}]}
+    set drain_top [expr {$db_top + 3.8}]
+}
+set db_ys {}
+set left $db_rows
+foreach gd_x0 $gd_x0s {
+    set rows [expr {min($block_rows, $left)}]
+    incr left -$rows
+    set x0 [expr {$gd_x0 + 3.6 + $px/2}]
+    lassign [switch_array m2 rb_core_m2u $db_cols $rows $x0 [expr {$db_top - ($rows - 0.5)*$py}] \
+        $gd_x0 [expr {$gd_x0 + 3.0}] $drain_top] xs ys
+    if {![llength $db_ys]} {
+        set db_ys $ys
+        set db_left [expr {$x0 - $px/2}]
+    }
+}
+set db_right [expr {$x0 + ($db_cols - 0.5)*$px}]
+set gd_x0 [lindex $gd_x0s 0]
+set gd_x1 [expr {$gd_x0 + 3.0}]
+
+if {$blocks > 1} {
+    fill_box metal3 $db_left [expr {$db_top + 1.0}] $db_right [expr {$db_top + 4.0}]
+    fill_box metal3 [expr {$cd2_x - $plate}] [expr {$db_top + 3.5}] [expr {$cd2_x + $plate}] [expr {$stack_bot + 0.5}]
+    set gd_y [expr {$db_top - $py/2}]
+    fill_box metal4 $gd_x0 [expr {$gd_y - 0.5}] [expr {[lindex $gd_x0s end] + 3.0}] [expr {$gd_y + 0.5}]
+    foreach x $gd_x0s {
+        fill_box via3 [expr {$x + 0.2}] [expr {$gd_y - 0.3}] [expr {$x + 2.8}] [expr {$gd_y + 0.3}]
+    }
+}
 
 # VSS BUS
-set right [expr {$db_x0 + ($db_cols - 0.5)*[pitch_x m2] + 2.0}]
+set right [expr {$db_right + 2.0}]
 fill_box metal3 $gate_x0 0 $right $vss_top
 fill_box metal4 $gate_x0 0 $right $vss_top
 foreach {a b} [list [expr {$gate_x0+0.2}] [expr {$w2/2-1.2}] [expr {$w2/2+1.2}] [expr {$right-0.2}]] {

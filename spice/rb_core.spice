@@ -23,14 +23,16 @@ xm2r10 drain vcas mid vss rb_core_m2row
 xm2r11 drain vcas mid vss rb_core_m2row
 
 * DRAIN BANK
-* two 25-um MIMs in series, each takes half of the 6-V drain peak (rated 5 V)
+* written by layout/dbank.tcl from spice/rb_banks.spice (db_units 1, db_rows 3), not by hand
+* 1 MIM of 25 um at each stack position (units in parallel, the generator stops at 30 um), 0.63 pF in all
+* each position takes half of the 6-V drain peak (rated 5 V)
 xcd1 drain dbm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcd2 dbm db sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* balancing 140k across each MIM, 93k holds db at 0 V when off
+* balancing 140k across each position, 93k holds db at 0 V when off
 xrd1 drain dbm vss sky130_fd_pr__res_high_po_0p35 l=150
 xrd2 dbm db vss sky130_fd_pr__res_high_po_0p35 l=150
 xrdb db vss vss sky130_fd_pr__res_high_po_0p35 l=100
-* switch: 12 units of 100 um, about 4 ohm on against the stack's 80 ohm
+* switch: 12 units of 100 um in 3 rows of four, about 3.8 ohm on at VDRV 1.62 V against the stack's 129 ohm at 1.95 GHz
 xmdbr0 db gd vss vss rb_core_dbrow
 xmdbr1 db gd vss vss rb_core_dbrow
 xmdbr2 db gd vss vss rb_core_dbrow

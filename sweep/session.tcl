@@ -69,6 +69,54 @@ proc session::use_extracted {{trials {}}} {
     }
 }
 
+# DRAIN-BANK VARIANT
+# rb_core with db_units MIM units at each stack position and db_rows switch rows, drawn and extracted in
+# build/sweep/core_U_R from a copy of spice/rb_banks.spice and a schematic written for it; the work
+# tree's files stay as they are. Returns the extracted netlist, for use_extracted [list rb_core PATH].
+proc session::core_variant {db_units db_rows} {
+    variable root
+    foreach value [list $db_units $db_rows] {
+        if {![string is integer -strict $value] || $value < 1} { error "core_variant: '$value' is not a positive integer" }
+    }
+    set name core_${db_units}_$db_rows
+    set rel [file join build sweep $name]
+    set dir [file join $root $rel]
+    file delete -force $dir
+    file mkdir $dir
+
+    # banks copy and schematic
+    set f [open [file join $root spice rb_banks.spice]]
+    set lines [split [read -nonewline $f] \n]
+    close $f
+    set lines [lsearch -all -inline -not -regexp $lines {^\.param\s+db_(units|rows)\s*=}]
+    lappend lines ".param db_units = $db_units" ".param db_rows = $db_rows"
+    set banks [file join $dir rb_banks.spice]
+    set f [open $banks w]
+    puts $f [join $lines \n]
+    close $f
+    namespace eval :: [list source [file join $root layout dbank.tcl]]
+    dbank::rewrite [file join $root spice rb_core.spice] $banks [file join $dir rb_core.spice]
+
+    # layout
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set gds [file join $dir rb_core.gds]
+    set log [file join $dir magic.log]
+    if {[catch {exec env RB_CORE_BANKS=$banks RB_CORE_GDS=$gds magic -dnull -noconsole -rcfile $rc \
+            [file join $root layout rb_core.tcl] < /dev/null > $log 2>@1} message] || ![file exists $gds]} {
+        error "core_variant: magic drew no $gds (log $log)"
+    }
+
+    # extraction, with its match against the schematic
+    set cmd [list signoff extract signoff/rb_core.toml rb_core -D core_layout=$rel/rb_core.gds \
+        -D core_schematic=$rel/rb_core.spice --out $rel/signoff --to $rel/extracted]
+    if {[catch {exec sh -c "cd '$root' && exec [join $cmd]" > [file join $dir extract.log] 2>@1} message]} {
+        error "core_variant: signoff extract failed (log [file join $dir extract.log])"
+    }
+    set netlist [file join $dir extracted rb_core.spice]
+    if {![file exists $netlist]} { error "core_variant: no $netlist (log [file join $dir extract.log])" }
+    return $netlist
+}
+
 # POINTS
 # every combination of the axes after the fixed pairs, tagged p1, p2, ...
 proc session::points {axes {fixed {}}} {
