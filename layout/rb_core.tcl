@@ -448,14 +448,15 @@ fill_box metal2 [expr {$rx_1-0.3}] [expr {$t-0.4}] [expr {$rx_1+0.3}] [expr {$t+
 # BANK SWITCH
 # One block of db_rows rows of four under cd2, its drains up into cd2's bottom plate. Where that is too
 # tall for the space under the MIMs, the rows go into blocks side by side from the resistors on, with a
-# db bus on metal 3 above them and a gd bar on metal 4 across their gate strips.
+# db bus on metal 3 above them and a gd bar on metal 4 across their gate strips. The bus stays 1.5 um
+# under cd1's bottom plates, because capm.11 keeps a MIM 1.34 um from metal 3 of another net.
 set px [pitch_x m2]
 set py [pitch_y m2]
 set db_w [expr {$db_cols*$px}]
 set floor [expr {$vss_top + 1.5}]
 for {set blocks 1} {1} {incr blocks} {
     set block_rows [expr {($db_rows + $blocks - 1)/$blocks}]
-    set db_top [expr {$stack_bot - ($blocks > 1 ? 5.0 : 4.0)}]
+    set db_top [expr {$stack_bot - ($blocks > 1 ? 5.5 : 4.0)}]
     if {$db_top - $block_rows*$py >= $floor} break
     if {$block_rows == 1} {
         error "rb_core.tcl: no room for a row of the bank switch under $db_units MIM units"

@@ -100,6 +100,20 @@ the layout fault caught by LVS, and its bench core ran all 10 runs (both bands, 
 thick device's drain-gate at 1.63-3.36 V, so rb_core ends SIGNOFF PASS. Its straps meet the kit's
 electromigration ratings with margin 1.5 or more at ff_hot (hand estimate, doc/analysis.md).
 
+The drain bank's size is set in `spice/rb_banks.spice`: `db_units` 25-um MIM units in parallel at each of
+the two stack positions, and `db_rows` rows of four 100-um switch units (landed at 1 and 3). `make
+layout` writes the DRAIN BANK section of `spice/rb_core.spice` for them with `layout/dbank.tcl`, then
+draws the same bank. When the switch rows do not fit under the MIM columns, they are drawn as blocks
+side by side. For a sweep, `session::core_variant` in `sweep/session.tcl` draws and extracts a size in
+`build/sweep/core_U_R/` without touching the work tree. We ran `signoff run signoff/rb_core.toml` at
+three sizes (drawn core, extracted capacitance):
+
+| db_units | db_rows | switch blocks | area (um2) | wiring (fF) | core_vdg_thick (V) | verdict |
+|---|---|---|---|---|---|---|
+| 1 | 3 | 1 | 34,849 | 4,626 | 3.36 | SIGNOFF PASS |
+| 2 | 6 | 2 | 36,839 | 5,199 | 3.26 | SIGNOFF PASS |
+| 3 | 8 | 3 | 42,851 | 5,626 | 3.16 | SIGNOFF PASS |
+
 `make robust` (runs/robust.txt, schematic core): all 30 runs of a stuck carrier, a band change and a
 power-down finish at every corner in both bands, with thick-oxide drain-gate at most 4.34 V, M1's Vds
 at most 1.68 V, gsw at most 0.40 V in power-down and every MIM at most 4.05 V once vhi settles.
@@ -151,7 +165,7 @@ the pending list `signoff/pending`, which CI prints: it is the one list of what 
 
 ## Layout of the repository
 
-- `spice/` blocks; `layout/rb_core.tcl` the drawn core; `benches/pa.sp` the whole-circuit bench,
+- `spice/` blocks; `layout/rb_core.tcl` the drawn core, `layout/dbank.tcl` its drain bank's schematic section; `benches/pa.sp` the whole-circuit bench,
   `benches/core.sp` the core's bench; the other benches are block and recorded benches (design
   configurations `benches/blocks.toml`, `benches/crossings.toml` and `benches/drawn.toml`, not sign-off
   configurations).

@@ -276,3 +276,11 @@ are in the history.
     rb_bias's divider (0.2 us with its 100-pF MIM) takes about a microsecond to restore it. Fix: not yet
     made. rb_bias needs an output that restores the charge within a few periods, and until then bench pa
     reads low (doc/analysis.md, "Settling of bench pa").
+
+## Drain bank size
+
+41. **The larger drain banks failed DRC at capm.11.** With the bank switch in blocks side by side, the
+    first draw put the db bus on metal 3 at 1.2 um from the lowest cd1 MIM, against the 1.34 um that
+    capm.11 asks between a MIM and metal 3 of another net (`signoff run signoff/rb_core.toml` at db_units
+    2, db_rows 6 and at 3, 8). The landed bank has no bus and was clean. Fix: the bus moved 0.5 um down,
+    so that it sits 1.5 um under cd1's bottom plates and 1.7 um from the MIM.
