@@ -30,6 +30,8 @@ set c0grid {0.8p 0.85p 0.9p}
 set lbgrid {24 28 30}
 set dbgrid {{1 3} {2 6}}
 if {[dict get $opt -db] ne ""} { set dbgrid [dict get $opt -db] }
+# the L-match for 7.0 ohm (as spice/rb_network.spice) and for 6.6 ohm at 2.4 GHz, in stage 2
+set matchgrid {{} {rb_cms 3.40p rb_lms 1.341n}}
 set fixed0 {lb_c_w 28}
 set fixed1 {rb_c0 0.9p}
 
@@ -45,7 +47,7 @@ set eff_min 25.0
 # PICK RULE
 set rule {
     {stage 1, each band and H (band 0 with the first drain bank, band 1 with each): tt pout_dbm >= 16.05 and h2_dbc <= -30, band 0 pdc_mw <= 215, vds_thin_v <= 1.9, vdg_thick_v <= 5.2, vmim_max_v <= 4.8, and ss_hot pout_dbm >= 13.05; of those the highest ss_hot eff_pct, or where none meets them the highest tt pout_dbm}
-    {stage 2, each drain bank and H with a stage-1 point in both bands: the joint point (drain bank, H, band 0's C0, band 1's lb_c_w) at tt, ss_hot and ss_cold in both bands}
+    {stage 2, each drain bank and H with a stage-1 point in both bands: the joint point (drain bank, H, band 0's C0, band 1's lb_c_w), with the landed L-match and with one for 6.6 ohm (rb_cms 3.40p, rb_lms 1.341n), at tt, ss_hot and ss_cold in both bands}
     {pick: the fewest missed rows (tt pout_dbm >= 16.05, slow pout_dbm >= 13.05, tt h2_dbc <= -30, band-0 tt pdc_mw <= 215, the stress bounds); then, among points with eff_pct >= 25 in all six runs, the least band-0 |v_s * i_cs| at turn-on, or where none has, the highest worst eff_pct}
 }
 set slow {ss_hot ss_cold}
@@ -239,6 +241,12 @@ foreach db $dbgrid {
     }
 }
 if {![llength $joint]} { puts stderr "ab_sweep: no H has a stage-1 point in both bands"; exit 1 }
+set base $joint
+foreach match [lrange $matchgrid 1 end] {
+    foreach j $base {
+        lappend joint [list [lindex $j 0] j[llength $joint] [concat [lindex $j 2] $match]]
+    }
+}
 
 # STAGE 2
 set res [dict create]
@@ -259,7 +267,9 @@ set kept {}
 foreach j $joint {
     lassign $j db tag params
     set dtag d[join $db x]
-    set row [concat [list $tag {*}$db [dict get $params rb_h] [dict get $params rb_c0] [dict get $params lb_c_w]]]
+    set cms [expr {[dict exists $params rb_cms] ? [dict get $params rb_cms] : "landed"}]
+    set lms [expr {[dict exists $params rb_lms] ? [dict get $params rb_lms] : "landed"}]
+    set row [concat [list $tag {*}$db [dict get $params rb_h] [dict get $params rb_c0] [dict get $params lb_c_w] $cms $lms]]
     set worst 1e9
     set missed 0
     foreach band {0 1} {
@@ -296,7 +306,7 @@ set tail [list "# pick: [lindex $pick 0] [lindex $pick 4] ($why; [lindex $pick 2
 record ab_sweep_joint.csv [list \
     "A/B sweep, stage 2: the joint points in both bands at tt, ss_hot and ss_cold, extracted rb_core drawn with each drain bank; written by sweep/ab_sweep.tcl (make sweep)" \
     "pick rule: [join $rule {; }]" \
-    "tag,db_units,db_rows,H,rb_c0,lb_c_w,[join $hdr ,],b0_tt_vi_turnon_w,rows_missed,worst_eff_pct"] [concat $rows $tail]
+    "tag,db_units,db_rows,H,rb_c0,lb_c_w,rb_cms,rb_lms,[join $hdr ,],b0_tt_vi_turnon_w,rows_missed,worst_eff_pct"] [concat $rows $tail]
 puts "pick: [lindex $pick 4] ($why; [lindex $pick 2] rows missed)"
 
 # GENERATED BANKS

@@ -157,6 +157,29 @@ proc session::banks {path params} {
     return $text
 }
 
+# the point's parameters that a file defines; the banks file takes every one the others leave
+proc session::own_params {path params banks} {
+    variable root
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set own {}
+    foreach {name value} $params {
+        set here [regexp -line "^\\.param $name = " $text]
+        if {!$banks && $here} { lappend own $name $value }
+        if {$banks && ($here || ![in_network $name])} { lappend own $name $value }
+    }
+    return $own
+}
+
+proc session::in_network {name} {
+    variable root
+    set f [open [file join $root spice rb_network.spice]]
+    set text [read $f]
+    close $f
+    return [regexp -line "^\\.param $name = " $text]
+}
+
 proc session::deck {c band tag params sdir extra} {
     variable root
     variable blocks
@@ -193,7 +216,9 @@ proc session::deck {c band tag params sdir extra} {
         if {[regexp {^\.include .*/spice/(\w+)\.spice$} $line -> name]} {
             set path [expr {[dict exists $override $name] ? [dict get $override $name] : [file join $root spice $name.spice]}]
             if {$name eq "rb_banks"} {
-                set line [banks $path $params]
+                set line [banks $path [own_params $path $params 1]]
+            } elseif {[llength [own_params $path $params 0]]} {
+                set line [banks $path [own_params $path $params 0]]
             } else {
                 set line ".include $path"
             }
@@ -209,9 +234,30 @@ proc session::deck {c band tag params sdir extra} {
 }
 
 # RUN
+# a point run before in any session folder of dir with the same deck; its files are linked into sdir
+proc session::reused {dir sdir tag text} {
+    foreach old [glob -nocomplain -directory $dir s*/pt_$tag.sp] {
+        set raw [file rootname $old].raw
+        if {![file exists $raw]} continue
+        set f [open $old]
+        set same [expr {[read $f] eq $text}]
+        close $f
+        if {!$same} continue
+        if {[file dirname $old] ne $sdir} {
+            foreach ext {sp raw log} {
+                set to [file join $sdir pt_$tag.$ext]
+                file delete $to
+                if {[file exists [file rootname $old].$ext]} { file link -hard $to [file rootname $old].$ext }
+            }
+        }
+        return 1
+    }
+    return 0
+}
+
 # tag to {ok figures} or {failed reason}
-# With reuse, a folder whose session decks equal the new ones and hold every raw file is read again
-# rather than run.
+# With reuse, a point whose deck equals the one in the folder and whose raw file is there is read
+# again rather than run.
 proc session::run {dir cname band points {jobs 4} {extra ""} {reuse 0}} {
     variable root
     variable carrier
@@ -225,41 +271,28 @@ proc session::run {dir cname band points {jobs 4} {extra ""} {reuse 0}} {
         lset chunks [expr {$k % $n}] [concat [lindex $chunks [expr {$k % $n}]] [list $p]]
         incr k
     }
-    set same [expr {$reuse && [file isdirectory $dir]}]
-    if {!$same} { file delete -force $dir }
-    set decks [dict create]
+    if {!$reuse} { file delete -force $dir }
+    set pids {}
     for {set s 0} {$s < $n} {incr s} {
         set sdir [file join $dir s$s]
         file mkdir $sdir
+        set script {}
         foreach p [lindex $chunks $s] {
             lassign $p tag params
             set text [deck $c $band $tag $params $sdir $extra]
-            dict set decks $tag $text
-            if {$same} {
-                if {[catch {open [file join $sdir pt_$tag.sp]} f]} { set same 0; continue }
-                set old [read $f]
-                close $f
-                if {$old ne $text || ![file exists [file join $sdir pt_$tag.raw]]} { set same 0 }
-            }
+            set sp [file join $sdir pt_$tag.sp]
+            set raw [file join $sdir pt_$tag.raw]
+            if {$reuse && [reused $dir $sdir $tag $text]} continue
+            file delete $raw
+            set f [open $sp w]
+            puts -nonewline $f $text
+            close $f
+            append script "ngspice -b pt_$tag.sp > pt_$tag.log 2>&1\n"
         }
-    }
-    set pids {}
-    if {!$same} {
-        for {set s 0} {$s < $n} {incr s} {
-            set sdir [file join $dir s$s]
-            set f [open [file join $sdir .spiceinit] w]; puts -nonewline $f $init; close $f
-            set script {}
-            foreach p [lindex $chunks $s] {
-                set tag [lindex $p 0]
-                file delete [file join $sdir pt_$tag.raw]
-                set f [open [file join $sdir pt_$tag.sp] w]
-                puts -nonewline $f [dict get $decks $tag]
-                close $f
-                append script "ngspice -b pt_$tag.sp > pt_$tag.log 2>&1\n"
-            }
-            set f [open [file join $sdir run.sh] w]; puts -nonewline $f $script; close $f
-            lappend pids [exec sh -c "cd '$sdir' && exec sh run.sh" &]
-        }
+        if {$script eq ""} continue
+        set f [open [file join $sdir .spiceinit] w]; puts -nonewline $f $init; close $f
+        set f [open [file join $sdir run.sh] w]; puts -nonewline $f $script; close $f
+        lappend pids [exec sh -c "cd '$sdir' && exec sh run.sh" &]
     }
     # wait for every session
     while 1 {

@@ -231,34 +231,39 @@ committed):
 | 1, without the resistors | 16.298 | 31.67 |
 | 1, with them | 16.001 | 28.92 |
 
-The metal costs 0.27-0.30 dB and 1.9-2.8 points at tt, so pout_typ would miss in band 0. The resistors
-therefore enter rb_top together with the operating point that make sweep picks with them in every bench,
-and until then the benches read optimistic by about that much.
+The metal costs 0.27-0.30 dB and 1.9-2.8 points at tt. The two resistors are now in rb_top (rtd and
+rts), so every bench that holds rb_top carries them, and bench model's core runs add the same two
+values from spice/rb_top.spice. make sweep picked the operating point again with them in place.
 
 ## Settling of bench pa
 
-Bench pa measures the 10 periods that end 26 periods after drv_en. We ran it for about 1 us at tt and
-ss_hot in both bands (`make settling`, runs/settling.txt, extracted core before its electromigration
-mend, 2026-12-24):
+Bench pa starts from power-down under rb_ctrl. We ran it for about 1 us at tt and ss_hot in both bands
+(runs/settling.txt of 2026-12-24 05:22, extracted core before its electromigration mend, without the
+switch-path metal and the VPA supply):
 
-| corner, band | Pout at 26 / 1 us (dBm) | efficiency at 26 / 1 us (%) | Pout settled after (periods) |
+| corner, band | Pout at 26 periods / 1 us (dBm) | efficiency at 26 / 1 us (%) | Pout settled after (periods) |
 |---|---|---|---|
 | tt, 0 | 16.20 / 16.31 | 27.66 / 27.41 | 506 |
 | tt, 1 | 16.30 / 16.42 | 31.71 / 32.42 | 676 |
 | ss_hot, 0 | 13.68 / 13.81 | 24.99 / 24.95 | 1036 |
 | ss_hot, 1 | 13.46 / 13.80 | 22.56 / 24.50 | 1316 |
 
-x and dbm settle within 16 periods and vhi within 96-286. The second harmonic in band 1 at tt, the row
-with the thinnest margin that bench pa meets, stays between -30.38 and -30.33 dBc over the microsecond
-(the same raw file, 10-period windows). The slow node is vcas. When M2 first
+x and dbm settle within 16 periods and vhi within 96-286. The slow node is vcas. When M2 first
 conducts, its gate takes a charge that pulls vcas down by 55-65 mV (1.709 V against the divider's 1.772 V
-at tt in band 0, 1.543 V against 1.595 V at ss_hot in band 1, means over the windows of the same raw
-files), and rb_bias's divider restores it with its 0.2-us time constant. M2 has less overdrive until
-then, so Pout climbs by 0.11-0.34 dB over the first microsecond. At 1 us band 1's efficiency at ss_hot
-still rises by about 0.015 point every 100 periods. Bench pa's 26-period figures are therefore low in
-Pout by that much and, in band 1, low in efficiency, while its drift figure (0.01-0.18 dB between its
-last two windows) shows that the window has not settled. The mend belongs in rb_bias, whose output must
-return M2's gate charge within a few periods, or in a bench that starts vcas where it settles.
+at tt in band 0), and rb_bias's divider restores it with its 0.2-us time constant. The second harmonic
+in band 1 at tt stays between -30.38 and -30.33 dBc over the microsecond.
+
+Bench pa therefore starts vcas settled. A bench source holds vcas through 10 nF at its own DC value (the
+divider's, mismatch included) for the first four periods after drv_en, and its conductance falls from
+10 S to zero over the next ten, so M2's gate charge comes from the bench and vcas is left at the mean
+it settles to. This is the bench's start only; rb_bias is unchanged. In copies of CI's decks (same
+circuit as the table, build/s2, not committed) the held start runs to a steady state within 40-60
+periods, and a 130-period run gives at tt 16.28 dBm and 27.35% in band 0, 16.38 dBm and 32.24% in band
+1, and at ss_hot 13.74 dBm and 24.26% in band 1, with every 10-period window after period 60 within
+0.02 dB, 0.1 point and 0.05 V of the last. The remaining 0.03-0.06 dB to the 1-us figures is vhi,
+which still moves by about 40 mV after 130 periods: held at its 1-us value as a probe, it brings ss_hot
+band 1 to 13.78 dBm and 24.41% at 26 periods. Bench pa now measures the 10 periods ending 60 periods
+after drv_en and prints the change from the window before.
 
 ## VPA supply and its decoupling
 
@@ -291,7 +296,10 @@ Every realisable decoupling keeps Pout within 0.1 dB, and none keeps efficiency 
 both bands: the best, 200 pF (110 units of 30 x 30 um) with the damping branch (330 units) and a
 20-mohm strap, costs 0.70 and 0.86 point at tt and 0.37 point at ss_hot in band 1, on 457,000 um2, 13
 times rb_core. It needs a strap well under 10 mohm, or the damping capacitance from MOS capacitors
-under the MIM array, which was not simulated. The supply is not yet in the benches.
+under the MIM array, which was not simulated. The best of these is now in every bench: spice/rb_network.spice
+feeds the choke from a pad node behind the bond wire, with rb_vpadc (the 200-pF array on a 20-mohm,
+30-pH strap and the damping branch through a 2-ohm poly resistor). The strap's inductance is counted in
+Lc, which is L0/H less 30 pH, so H keeps its meaning of L0 over the whole choke.
 
 As a probe we replaced rb_bias with an ideal source of 63/64 VDRV (no output resistance, no ripple) in
 copies of CI's bench pa decks (extracted core, 2026-12-24, build/stiff, not committed):

@@ -273,9 +273,10 @@ are in the history.
 40. **Pout climbed for a microsecond after drv_en.** Bench pa run for 1 us (make settling) rose 0.11-0.34
     dB after its 26-period window, and band 1's efficiency at ss_hot went from 22.6% to 24.5%. The cause
     is vcas: M2's gate charge at its first conduction pulls it 55-65 mV under the divider's value, and
-    rb_bias's divider (0.2 us with its 100-pF MIM) takes about a microsecond to restore it. Fix: not yet
-    made. rb_bias needs an output that restores the charge within a few periods, and until then bench pa
-    reads low (doc/analysis.md, "Settling of bench pa").
+    rb_bias's divider (0.2 us with its 100-pF MIM) takes about a microsecond to restore it. Fix: bench
+    pa holds vcas at its own DC value through the first periods and lets go over ten, and measures the
+    window that ends 60 periods after drv_en (doc/analysis.md, "Settling of bench pa"). rb_bias itself
+    is unchanged, so the amplifier's first microsecond after drv_en is still low by that much.
 
 ## Drain bank size
 
@@ -284,3 +285,13 @@ are in the history.
     capm.11 asks between a MIM and metal 3 of another net (`signoff run signoff/rb_core.toml` at db_units
     2, db_rows 6 and at 3, 8). The landed bank has no bus and was clean. Fix: the bus moved 0.5 um down,
     so that it sits 1.5 um under cd1's bottom plates and 1.7 um from the MIM.
+
+## Sweep sessions
+
+42. **make sweep ran bench pa without its controller.** The sweep's sessions built their own deck from
+    bench pa's circuit part and ran every point by alterparam and reset. Once bench pa ran rb_ctrl by
+    d_cosim, that deck kept the literal `$ROOT` in the controller's file name and dropped the bench's
+    control sequence, so drv_en never rose and the 2-us wait ran at the fine step (15-19 minutes a point
+    before the measurement found no gate edge). Fix: every point is bench pa's own deck as signoff runs
+    it (sweep/session.tcl), with the controller's file linked into the folder and the point's values
+    written over spice/rb_banks.spice, one ngspice run a point.
