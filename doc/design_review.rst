@@ -350,7 +350,8 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - bench pa prints drift_pout_db, drift_eff_pts and drift_stress_v (meas/pa_post.tcl -drift 1,
        tests meas-10.1 to 10.4), 0.12 dB and 0.56 point at tt in band 0 in CI; ``make settling``
        (runs/settling.txt) ran 1 us at tt and ss_hot: Pout settles after 500-1300 periods, 0.11-0.34 dB
-       higher. The settled start: not built yet
+       higher. Bench pa now starts vcas settled and measures 60 periods (doc/analysis.md); the
+       comparison with a run ten times as long: not recorded yet
      - partly (pending)
    * - F2
      - Into a 2:1 load at 315 degrees the thick drain-gate reaches 5.52 V at ff_hot, and at tt the run
@@ -364,51 +365,53 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - serious
      - Hand estimate with current densities; a trunk resistor in every bench.
      - doc/analysis.md: 0.19 ohm once the drain bus and M1's strips were mended for electromigration
-       (doc/failures.md, 39); as trunk resistors it costs 0.27-0.30 dB at tt in a trial, so it enters
-       rb_top with the next pick of ``make sweep``: not yet in the benches
-     - partly (pending)
+       (doc/failures.md, 39); rtd and rts in spice/rb_top.spice, so in every bench, and in bench
+       model's core runs; ``make sweep`` picked again with them
+     - yes
    * - F4
      - The finite choke returns +313 / -161 mA at the carrier to an ideal VPA.
      - serious
      - A VPA supply with its decoupling in the network, sized and stated.
      - trials in doc/analysis.md ("VPA supply and its decoupling"): no decoupling tried keeps
-       efficiency within 0.5 point; the supply in bench pa: not built yet
+       efficiency within 0.5 point; the best (rb_vpadc) is in spice/rb_network.spice, so in every bench
      - partly (pending)
    * - F5
      - The drain bank's size was never swept.
      - minor
      - The sweep writes the drain bank's unit count for band 1.
-     - ``make sweep``: not built yet
-     - no (pending)
+     - ``make sweep`` writes db_units and db_rows (runs/ab_sweep_1g95_d2x6.csv, runs/ab_sweep_joint.csv)
+     - yes
    * - C1
      - A match bank at the 2.8-pF target costs band 0 about 0.6 point at ss_hot, where it has none to
        give.
      - serious
      - A recorded attempt, adopted only where the sweep's rule picks it.
-     - runs/attempts/eff_overall_f: not built yet
-     - no (pending)
+     - runs/attempts/eff_overall_f: dropped, band 1's Pout at tt falls 0.35 dB
+     - yes
    * - C2
      - A pick that spends all of tt band-1 Pout's headroom fails pout_mismatch.
      - serious
      - The pick holds tt Pout at least 0.05 dB over 16 dBm.
-     - rows pout_typ, pout_mismatch; ``make sweep``: not built yet
-     - no (pending)
+     - ``make sweep``'s rule (sweep/ab_sweep.tcl); no point holds it, so pout_typ is pending
+     - partly (pending)
    * - C3
      - Strap resistance and VPA decoupling added after the pick take band 0 at ss_hot under 25%.
      - serious
      - Both enter every bench before the sweep.
-     - bench pa, ``make sweep``: not built yet
-     - no (pending)
+     - bench pa and ``make sweep`` with both in place (runs/ab_sweep_joint.csv)
+     - yes
    * - C4
      - If x relaxes through the bank's bias, settling to 0.1 point takes 570-900 periods.
      - serious
      - Measure the settling once, start slow nodes settled, budget CI on the measured run.
-     - recorded settling run: not built yet
-     - no (pending)
+     - runs/settling.txt (1 us, before the settled start); bench pa's settled start and its drift
+       figure; the comparison after it: not recorded yet
+     - partly (pending)
    * - C5
      - The kit's generator draws cap_mim_m3_1 at most 30 um a side, so a sweep that writes 35 um gets
        an LVS mismatch.
      - minor
      - The sweep writes a count of identical units of at most 30 um.
-     - ``make layout`` with LVS in signoff run: not built yet
-     - no (pending)
+     - the drain bank as 25-um units (layout/dbank.tcl, LVS in signoff run at three sizes) and the
+       load bank's side at most 30 um; rb_bias's 100-um MIMs remain
+     - partly (pending)

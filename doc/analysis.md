@@ -316,3 +316,29 @@ ripple M2's overdrive no longer follows the drain. Band 0 still drifts by 0.13-0
 (settled after 116-176 periods) is band 0's slow node. The ideal source stands for no circuit of the
 kit; a vcas driver that is stiff at low frequency and keeps the ripple at the carrier is the lever it
 points to, for the attempts of the next pick.
+
+## Both bands at the slow corners, with the parasitics
+
+With the switch-path metal and the VPA supply in every bench and vcas started settled, make sweep
+picked the operating point again (runs/ab_sweep_2g4_d1x3.csv, runs/ab_sweep_1g95_d1x3.csv,
+runs/ab_sweep_1g95_d2x6.csv, runs/ab_sweep_joint.csv, 2026-12-24). The grid was H 6.5-7.5, C0 0.8-0.9 pF,
+the load bank's MIM side 24-30 um (30 is the largest the kit's generator draws), the drain bank at its
+landed 1 x 3 and at 2 x 6 (attempt E, drawn and extracted for each), and in the joint stage the landed
+L-match and one for 6.6 ohm.
+
+| point | b0 tt (dBm / %) | b0 ss_hot | b1 tt | b1 ss_hot | b1 ss_cold |
+|---|---|---|---|---|---|
+| j0, pick: H 6.5, C0 0.85 pF, side 30, bank 1 x 3 | 15.87 / 24.5 | 13.36 / 22.2 | 15.82 / 28.6 | 13.36 / 22.7 | 15.81 / 26.5 |
+| j1, H 7 | 15.97 / 25.5 | 13.44 / 22.9 | 15.86 / 27.4 | 13.10 / 19.7 | 15.35 / 21.2 |
+| j2, H 7.5 | 16.05 / 26.2 | 13.47 / 22.9 | 15.83 / 25.3 | 12.62 / 16.1 | 14.60 / 16.3 |
+| j3, H 6.5, bank 2 x 6 (E) | see the record | | | 13.29 / 23.2 | |
+
+The limit between the bands is Pout at tt. Band 0 needs H 7.5 and C0 0.85 pF to reach 16.05 dBm, band 1
+reaches at most 16.01 dBm (H 7, C0 0.9 pF, side 30), and every step of H that helps band 0's Pout costs
+band 1 three to six points at ss_hot. The 6.6-ohm match adds only 0.03 dB, because the switch is
+current-limited and a lower load takes more current rather than more power. The larger drain bank
+improves band 1's second harmonic by about 1 dB and its ss_hot efficiency by up to half a point, but
+costs 0.1-0.15 dB of band 1's Pout at tt. The match bank (attempt F) costs 0.35 dB of band 1's Pout at tt
+for 1.2 points at ss_hot. The switch-path metal alone takes 0.27-0.30 dB and 2-3 points, so the design
+would need a lower-resistance switch path (a wider drain bus and a second ground return) or a larger
+switch with a driver to match before both pout_typ and eff_overall can be met.
