@@ -72,6 +72,10 @@ datasheet` is run again.
 | pdc_total | <= 220 mW | 0 | 157.8 | | | met |
 | h2 | <= -30 dBc | 0 / 1 | -40.6 / -30.8 | | | met |
 
+CI's run of 603f640 (2026-12-24, extracted core) read pout_mismatch 15.80-15.90 dBm over the 8
+mismatch samples at tt in both bands (a spread of 0.1 dB, all under 16 because the nominal point is) and
+von_mismatch 46-89%.
+
 The sweep's rule keeps every met row first, with Pout at tt at least 0.05 dB over 16 dBm, then the
 highest worst-corner efficiency. No point of the sweep kept pout_typ in both bands, so it took the
 point with the fewest missed rows (two, pout_typ in each band) and the highest worst efficiency. The
@@ -103,10 +107,11 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
 CI (`.ci/run`, which runs `bash setup.sh && make test`) on a clean clone with an empty HOME on this
-machine's 8 cores: its times are in runs/ci_time.txt. Before bench pa ran 60 periods it took 676-900 s,
-and 2427-2834 s pinned to 2 cores, over the 30-minute aim. One bench pa run now takes about 175 s of one
-core at tt (a sweep point, build/grid, 2026-12-24), over the 60-s aim; both stay open in
-`signoff/pending`.
+machine's 8 cores took 2773 s (runs/ci_time.txt, 2026-12-24): unit 49 passed, rb_core SIGNOFF PASS,
+rose_band SIGNOFF OPEN with 11 of 16 spec items passed and all 3 planted faults caught. That is over the
+30-minute aim: the faults rerun bench pa for each planted slip (1513 s). One bench pa run takes about
+175 s of one core at tt (a sweep point, build/grid, 2026-12-24), over the 60-s aim; both stay open in
+`signoff/pending` (ci_time).
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
 committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick on
@@ -127,7 +132,7 @@ with the extracted core; `signoff run signoff/rb_core.toml` judges the drawn cor
 extraction, its row core_vdg_thick, and a planted layout fault (`tests/faults/`). The planted faults of
 rose_band are a logic slip (pd only through the synchroniser, caught by bench logic) and two circuit
 slips (the load bank's gate fed from the wrong stage, and rb_bias's top unit typed ten times long,
-which moves the model's block runs), each caught by pout_typ.
+which moves the model's block runs), each caught by pout_min at ss_hot.
 Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list `signoff/pending`, which CI prints: it is the one list of what is not met or not built.
 
