@@ -349,7 +349,7 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - Measure the settling, start the slow nodes settled, print the drift between the last two windows.
      - bench pa prints drift_pout_db, drift_eff_pts and drift_stress_v (meas/pa_post.tcl -drift 1,
        tests meas-10.1 to 10.4), 0.12 dB and 0.56 point at tt in band 0 in CI; ``make settling``
-       (runs/settling.txt) ran 1 us at tt and ss_hot: Pout settles after 500-1300 periods, 0.11-0.34 dB
+       (runs/settling_1us.txt) ran 1 us at tt and ss_hot: Pout settles after 500-1300 periods, 0.11-0.34 dB
        higher. Bench pa now starts vcas settled and measures 60 periods (doc/analysis.md); the
        comparison with a run ten times as long: not recorded yet
      - partly (pending)
@@ -404,7 +404,7 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - If x relaxes through the bank's bias, settling to 0.1 point takes 570-900 periods.
      - serious
      - Measure the settling once, start slow nodes settled, budget CI on the measured run.
-     - runs/settling.txt (1 us, before the settled start); bench pa's settled start and its drift
+     - runs/settling_1us.txt (1 us, before the settled start); bench pa's settled start and its drift
        figure; the comparison after it: not recorded yet
      - partly (pending)
    * - C5

@@ -238,7 +238,7 @@ values from spice/rb_top.spice. make sweep picked the operating point again with
 ## Settling of bench pa
 
 Bench pa starts from power-down under rb_ctrl. We ran it for about 1 us at tt and ss_hot in both bands
-(runs/settling.txt of 2026-12-24 05:22, extracted core before its electromigration mend, without the
+(runs/settling_1us.txt of 2026-12-24 05:22, extracted core before its electromigration mend, without the
 switch-path metal and the VPA supply):
 
 | corner, band | Pout at 26 periods / 1 us (dBm) | efficiency at 26 / 1 us (%) | Pout settled after (periods) |

@@ -115,7 +115,7 @@ schematics, the model against that circuit, the RTL, or the routed controller.
 
 
 Bench pa takes its figures 26 carrier periods after the driver enable. Run for 1 us at tt and ss_hot
-(`make settling`, runs/settling.txt, extracted core before its electromigration mend), Pout ends 0.11 to
+(`make settling`, runs/settling_1us.txt, extracted core before its electromigration mend), Pout ends 0.11 to
 0.34 dB higher, band 1's efficiency at ss_hot 24.5% instead of 22.6%, and band 0's 0.04 point lower,
 because vcas recovers slowly from the charge M2's gate takes at its first conduction. The extraction
 holds capacitance only: the switch path's metal, 0.19 ohm by hand, costs 0.27 to 0.30 dB and 1.9 to 2.8
@@ -126,7 +126,7 @@ point (doc/analysis.md). Neither is in the table yet.
 
 We list each missed row with its best figure and where its analysis and recorded attempts are.
 
-- **eff_overall**: band 1 22.5% at ss_hot and 24.5% at ss_cold, band 0 24.9% at ss_hot (limit 25; band 0 elsewhere 26.1-34.9%, band 1 elsewhere 30.8-36.7%); run for 1 us, ss_hot gives 24.5% in band 1 and 24.95% in band 0 (runs/settling.txt): doc/analysis.md, runs/attempts/band1_network, eff_overall_b, eff_overall_c, eff_overall_d, runs/ab_sweep_joint.csv
+- **eff_overall**: band 1 22.5% at ss_hot and 24.5% at ss_cold, band 0 24.9% at ss_hot (limit 25; band 0 elsewhere 26.1-34.9%, band 1 elsewhere 30.8-36.7%); run for 1 us, ss_hot gives 24.5% in band 1 and 24.95% in band 0 (runs/settling_1us.txt): doc/analysis.md, runs/attempts/band1_network, eff_overall_b, eff_overall_c, eff_overall_d, runs/ab_sweep_joint.csv
 - **von_ratio**: band 0 67-86%, band 1 21-46% (limit 15): the drawn core gives 31-61 mA/pF against 106-130 (doc/analysis.md); best tried 9.5% at 16.20 dBm at tt with a driver that stops at ss, and 13.9% at 15.74 dBm with a retuned network (runs/attempts/von_ratio_a-c)
 - **von_mismatch**: band 0 82.5-84.6% over its 8 samples (limit 15; band 1 36.0-39.3%); best tried 10.2-12.7% on all 8 samples at 16.7 dBm but 236-239 mW over the DC row, and 12.1-13.6% at 15.8 dBm (runs/attempts/von_mismatch_a-c, doc/analysis.md)
 

@@ -18,7 +18,8 @@ operating point were removed with the generator options that made them; they are
 | crossings.txt | `make crossings` (benches/crossings.tcl) | each block's shortest bench at the four crossings of benches/crossings.toml, every figure and a verdict for each block and crossing |
 | robust.txt | `make robust` (benches/robust.tcl) | bench robust, the whole circuit through a stuck carrier, a band change and a power-down, at every corner of benches/blocks.toml in both bands |
 | pa_idle_step.txt | the commands in the file (signoff sim of bench pa at tt on this deck and on the deck of the commit before the controller) | bench pa with rb_ctrl through d_cosim against the fine-step deck without it: every figure of both bands and one run's CPU time |
-| settling.txt, settling_CORNER_bBAND.csv | `make settling` (benches/settling.tcl, bench settle of benches/drawn.toml) | bench pa run for about 1 us after drv_en at tt and ss_hot in both bands: Pout, efficiency and the mean of x, vhi and dbm over every 10-period window, and the window from which each stays settled |
+| settling.txt, settling_CORNER_bBAND.csv | `make settling` (benches/settling.tcl, bench settle of benches/drawn.toml) | bench pa (60 periods, vcas started settled) against the same deck run for 600 periods at tt and ss_hot in both bands: each row figure from both, and from the long run every 10-period window and when each figure settles |
+| settling_1us.txt, settling_1us_CORNER_bBAND.csv | `make settling` before bench pa's settled start (benches/settling.tcl at commit 65a715c) | bench pa run for about 1 us after drv_en at tt and ss_hot in both bands, 26-period bench: Pout, efficiency and the mean of x, vhi and dbm over every 10-period window, and the window from which each stays settled |
 | model_agreement.txt | `make model-sweep` (benches/model_sweep.tcl) | bench model at every corner and band: the real-number model (model/rb_pa.sv) from that corner's block runs against the whole circuit on transistors, Pout, efficiency, DC power and turn-on share of both, extracted core |
 | model_sweep.csv | `make model-sweep` | the model over VPA 1.35-1.65 V in both bands at each corner's VDRV and temperature, from bench model's parameter file of that corner (plotted in doc/model_sweep.png) |
 | model_params_tt.txt | `make model-sweep` (written by benches/model.tcl in bench model's tt run) | the model's parameter file at tt, which bench logic reads |
