@@ -72,7 +72,20 @@ rhold vhold 0 1g
 vhold_g ghold 0 pwl(0 10 {ten+4*tp} 10 {ten+6*tp} 1 {ten+8*tp} 0.1 {ten+10*tp} 0.01 {ten+12*tp} 0.001 {ten+14*tp} 0)
 bhold xtop.vcas vhold i = v(ghold)*(v(xtop.vcas)-v(vhold))
 xnet vpa drain x o rf 0 rb_network fb={fc}
-rload rf 0 50
+
+* LOAD
+* 50 ohm, or for make vswr a load of reflection gmag at gph degrees, as its admittance at the carrier:
+* a conductance beside a C or an L. The 1-H L of a capacitive load is no admittance at the carrier.
+.param gmag = 0
+.param gph = 0
+.param gre = {gmag*cos(gph*3.14159265/180)}
+.param gim = {gmag*sin(gph*3.14159265/180)}
+.param gden = {(1 + gre)*(1 + gre) + gim*gim}
+.param rld = {50*gden/(1 - gmag*gmag)}
+.param bld = {-2*gim/gden/50}
+rload rf 0 {rld}
+cload rf 0 {bld > 0 ? bld/(2*3.14159265*fc) : 0}
+lload rf 0 {bld < 0 ? -1/(2*3.14159265*fc*bld) : 1}
 
 * LOADED Q
 * w*L0 over the series resistance at o (the match with its L's loss) plus L0's own

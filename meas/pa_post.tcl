@@ -14,7 +14,7 @@ namespace eval ::pa_post {
     }
     variable von_level 0.4   ;# turn-on level of v_gsw (V)
     variable lead_periods 2  ;# periods before the window
-    variable rload 50.0      ;# load (ohm)
+    variable rload 50.0      ;# shunt load resistance (ohm); -rload for make vswr's loads
     # A fundamental under 1 nV (-187 dBm in 50 ohms) counts as none.
     variable v1_floor 1e-9
 }
@@ -26,14 +26,15 @@ proc ::pa_post::fail {message} {
 # options over environment defaults
 proc ::pa_post::options {argv} {
     variable carrier
-    set opt [dict create -raw "" -freq "" -periods 10 -drift 0]
+    set opt [dict create -raw "" -freq "" -periods 10 -drift 0 -rload 50]
     if {[llength $argv] % 2} {
-        fail "usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N? ?-drift 0|1?"
+        fail "usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N? ?-drift 0|1? ?-rload OHM?"
     }
     foreach {key value} $argv {
         if {![dict exists $opt $key]} {
             fail "unknown option \"$key\"\
-                (usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N? ?-drift 0|1?)"
+                (usage: tclsh meas/pa_post.tcl ?-raw FILE? ?-freq HZ? ?-periods N? ?-drift 0|1?\
+                ?-rload OHM?)"
         }
         dict set opt $key $value
     }
@@ -64,6 +65,10 @@ proc ::pa_post::options {argv} {
     dict set opt -periods [scan $n %d]
     if {[dict get $opt -drift] ni {0 1}} {
         fail "-drift must be 0 or 1, not \"[dict get $opt -drift]\""
+    }
+    set r [dict get $opt -rload]
+    if {![string is double -strict $r] || !($r > 0) || $r > $::rbmeas::DBL_MAX} {
+        fail "-rload must be a positive resistance in ohm, not \"$r\""
     }
     return $opt
 }
@@ -238,6 +243,7 @@ proc ::pa_post::figures {rawfile f n {drift 0}} {
 
 proc ::pa_post::main {argv} {
     set opt [options $argv]
+    variable rload [dict get $opt -rload]
     set figs [figures [dict get $opt -raw] [dict get $opt -freq] [dict get $opt -periods] \
         [dict get $opt -drift]]
     # Every figure is formatted before the first is printed, to avoid partial output on error.

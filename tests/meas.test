@@ -453,6 +453,15 @@ test meas-7.3 {a bad -periods value: an error} -body {
     failure {} -raw [case sine_1v.raw] -freq 2.4e9 -periods 0
 } -match glob -result {status=1 lines=0 {*-periods must be a whole number*}}
 
+test meas-7.4 {-rload 25: the same tone is twice the power, +3.01 dB; a bad -rload is an error} -body {
+    spice
+    set g50 [figures -raw [case sine_1v.raw] -freq 2.4e9]
+    set g25 [figures -raw [case sine_1v.raw] -freq 2.4e9 -rload 25]
+    list [near [expr {[dict get $g25 pout_dbm] - [dict get $g50 pout_dbm]}] [expr {10.0 * log10(2.0)}] 1e-4] \
+        [failure {} -raw [case sine_1v.raw] -freq 2.4e9 -rload 0] \
+        [failure {} -raw [case sine_1v.raw] -freq 2.4e9 -rload ohm]
+} -match glob -result {1 {status=1 lines=0 {*-rload must be a positive resistance*}} {status=1 lines=0 {*-rload must be a positive resistance*}}}
+
 # GARBLED FILES
 
 proc edit_ascii {from to map} {
