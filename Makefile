@@ -12,6 +12,8 @@
 #   make crossings  each block's shortest bench at the crossings of the ranges -> runs/crossings.txt
 #   make robust  whole circuit through a stuck carrier, a band change and a power-down -> runs/robust.txt
 #   make settling  bench pa against its deck run ten times as long, tt and ss_hot, both bands -> runs/settling.txt
+#   make vswr    bench pa into a 2:1 load at eight phases, tt, ff_hot and ss_cold, both bands, and the
+#                load-mismatch rating -> runs/vswr.txt, runs/vswr.csv (VSWR="1.5 2" for more ratios)
 #   make model-sweep  bench model at every corner and band (runs/model_agreement.txt), then the model over
 #                VPA 1.35-1.65 V from each corner's block runs -> runs/model_sweep.csv, doc/model_sweep.png
 #   make values  signoff run's values (build/signoff/rose_band, from make test) -> runs/signoff_values.csv
@@ -89,6 +91,11 @@ robust:
 .PHONY: settling
 settling: layout rtl
 	$(TCLSH) benches/settling.tcl -jobs $(JOBS)
+
+VSWR ?= 2
+.PHONY: vswr
+vswr: layout rtl
+	$(TCLSH) benches/vswr.tcl -jobs $(JOBS) -vswr "$(VSWR)"
 
 # bench model (benches/model.tcl) through signoff sim of MODEL_CONFIG, two corners at a time
 MODEL_CONFIG ?= $(CONFIG)

@@ -350,8 +350,9 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - bench pa prints drift_pout_db, drift_eff_pts and drift_stress_v (meas/pa_post.tcl -drift 1,
        tests meas-10.1 to 10.4), 0.12 dB and 0.56 point at tt in band 0 in CI; ``make settling``
        (runs/settling_1us.txt) ran 1 us at tt and ss_hot: Pout settles after 500-1300 periods, 0.11-0.34 dB
-       higher. Bench pa now starts vcas settled and measures 60 periods (doc/analysis.md); the
-       comparison with a run ten times as long: not recorded yet
+       higher. Bench pa now starts vcas settled and measures 60 periods (doc/analysis.md); against a
+       run ten times as long (runs/settling.txt) it reads up to 0.034 dB, 0.15 point and 0.16 V low,
+       over the aims: vhi settles in 80-140 periods
      - partly (pending)
    * - F2
      - Into a 2:1 load at 315 degrees the thick drain-gate reaches 5.52 V at ff_hot, and at tt the run
@@ -405,7 +406,8 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - serious
      - Measure the settling once, start slow nodes settled, budget CI on the measured run.
      - runs/settling_1us.txt (1 us, before the settled start); bench pa's settled start and its drift
-       figure; the comparison after it: not recorded yet
+       figure; runs/settling.txt (60 against 600 periods: up to 0.034 dB, 0.15 point, 0.16 V); CI's
+       time in runs/ci_time.txt (2773 s, over the 30-minute aim)
      - partly (pending)
    * - C5
      - The kit's generator draws cap_mim_m3_1 at most 30 um a side, so a sweep that writes 35 um gets

@@ -1,0 +1,122 @@
+source [file join [file dirname [info script]] simpool.tcl]
+
+set options [simpool::options {-jobs 4 -vswr {2} -corners {tt ff_hot ss_cold} -bands {0 1}
+    -phases {0 45 90 135 180 225 270 315} -out runs/vswr} $argv \
+    "tclsh benches/vswr.tcl ?-jobs N? ?-vswr LIST? ?-corners LIST? ?-bands LIST? ?-phases LIST? ?-out PREFIX?"]
+foreach v [dict get $options -vswr] {
+    if {![string is double -strict $v] || !($v >= 1)} {
+        puts stderr "vswr: each -vswr must be a ratio of 1 or more, not \"$v\""
+        exit 2
+    }
+}
+set prefix [dict get $options -out]
+
+# STRESS ROWS
+# max of every [[spec]] row that judges a pa stress figure, from the configuration and its locked limits
+proc stress_rows {files} {
+    set rows [dict create]
+    foreach file $files {
+        set in [open $file]
+        set text [read $in]
+        close $in
+        foreach block [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] {
+            if {[regexp {figure\s*=\s*"pa\.((?:vds_thin|vdg_thick|vmim_max)_v)"} $block -> figure]
+                    && [regexp {\nmax\s*=\s*([0-9.eE+-]+)} $block -> max]} {
+                dict set rows $figure $max
+            }
+        }
+    }
+    return $rows
+}
+set limits [stress_rows {signoff/rose_band.limits.toml signoff/rose_band.toml}]
+foreach figure {vds_thin_v vdg_thick_v vmim_max_v} {
+    if {![dict exists $limits $figure]} {
+        puts stderr "vswr: no \[\[spec\]\] row with a max judges pa.$figure in signoff/rose_band*.toml"
+        exit 2
+    }
+}
+
+# RUNS
+proc gamma {vswr} { expr {($vswr - 1.0) / ($vswr + 1.0)} }
+proc label {vswr corner band phase} { format "%s_%s_b%s_%03d" $vswr $corner $band $phase }
+set started [clock seconds]
+set jobs {}
+foreach vswr [dict get $options -vswr] {
+    foreach corner [dict get $options -corners] {
+        foreach band [dict get $options -bands] {
+            foreach phase [dict get $options -phases] {
+                set key [label $vswr $corner $band $phase]
+                lappend jobs $key vswr [list signoff sim benches/drawn.toml vswr --corner $corner \
+                    --at band=$band --at gmag=[format %.6f [gamma $vswr]] --at gph=$phase --samples 0 \
+                    --out build/vswr/$key]
+            }
+        }
+    }
+}
+set results [simpool::run $jobs [dict get $options -jobs]]
+
+# TABLE
+set columns {pout_dbm pdc_mw eff_pct vds_thin_v vdg_thick_v vmim_max_v lbank_vgs_max_v pw_dnw_max_v
+    drift_pout_db load_r_ohm load_b_ms}
+set csv [list "vswr,corner,band,phase_deg,finished,[join $columns ,],over"]
+set lines {}
+set stops {}
+set held [dict create]
+foreach vswr [dict get $options -vswr] {
+    dict set held $vswr 1
+    foreach corner [dict get $options -corners] {
+        foreach band [dict get $options -bands] {
+            foreach phase [dict get $options -phases] {
+                set key [label $vswr $corner $band $phase]
+                lassign [dict get $results $key] status output
+                set figs [simpool::figures vswr build/vswr/$key post.log]
+                set missing [lmap n $columns { expr {[dict exists $figs $n] ? [continue] : $n} }]
+                if {[llength $missing]} {
+                    set why [simpool::reason $output]
+                    foreach line [split $output \n] {
+                        if {[string match "*Timestep too small*" $line] || [string match "*rror*" $line]} {
+                            set why [string trim $line]
+                            break
+                        }
+                    }
+                    lappend stops "$key: no [join $missing {, }] (exit $status): $why"
+                    lappend csv "$vswr,$corner,$band,$phase,0,[join [lrepeat [llength $columns] {}] ,],"
+                    dict set held $vswr 0
+                    continue
+                }
+                set over {}
+                dict for {figure max} $limits {
+                    if {[dict get $figs $figure] > $max} { lappend over "$figure>$max" }
+                }
+                if {[llength $over]} { dict set held $vswr 0 }
+                lappend csv "$vswr,$corner,$band,$phase,1,[join [lmap n $columns {dict get $figs $n}] ,],[join $over { }]"
+                lappend lines [format "%-4s %-7s b%s %3d deg  %6.2f dBm %6.1f mW %5.1f%%  thin %.2f  thick %.2f  mim %.2f  lbvgs %.2f  pwdn %.2f  %s" \
+                    $vswr $corner $band $phase {*}[lmap n [lrange $columns 0 end-3] {dict get $figs $n}] \
+                    [expr {[llength $over] ? "OVER [join $over { }]" : ""}]]
+            }
+        }
+    }
+}
+
+# RATING
+# the largest ratio run that holds every stress row at every run, and every smaller ratio too
+set rating ""
+foreach vswr [lsort -real [dict get $options -vswr]] {
+    if {![dict get $held $vswr]} break
+    set rating $vswr
+}
+set verdict [expr {$rating eq "" ? "No ratio run holds: the rating is under [lindex [lsort -real [dict get $options -vswr]] 0]:1." \
+    : "Rating: every stress row holds at every phase and corner run up to $rating:1."}]
+
+set out [open $prefix.csv w]
+puts $out "# generated by benches/vswr.tcl (make vswr): bench vswr of benches/drawn.toml, extracted rb_core"
+puts $out [join $csv \n]
+close $out
+simpool::record $prefix.txt \
+    "Bench pa into a mismatched load (bench vswr of benches/drawn.toml: the load's admittance at the carrier, a conductance beside a C or an L), extracted rb_core, the other blocks schematic, 60 periods after drv_en with vcas started settled (make vswr). Stress maxima are over the whole run; Pout is the power into the load's conductance. Limits: [join [lmap {f m} $limits {set _ "$f $m"}] {, }]." \
+    $started ", [llength [dict keys $results]] runs; every figure in $prefix.csv." \
+    [list [list "Command: signoff sim benches/drawn.toml vswr --corner C --at band=B --at gmag=(S-1)/(S+1) --at gph=PHASE --samples 0"] \
+        $lines [concat [expr {[llength $stops] ? [list "Runs that stopped:" {*}$stops] : [list "Every run finished."]}] [list $verdict]]]
+puts [join $lines \n]
+puts $verdict
+if {[llength $stops]} { puts [join $stops \n]; exit 1 }

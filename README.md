@@ -85,8 +85,10 @@ limit.
 
 Bench pa holds vcas at its own DC value for the first periods after drv_en, so M2's gate charge does not
 leave vcas low for a microsecond, and measures the 10 periods that end 60 periods after drv_en. It prints
-the change from the window before (0.002-0.008 dB at the pick). The comparison with a run ten times as
-long (`make settling`) is not yet recorded.
+the change from the window before (0.002-0.008 dB at the pick). Against the same deck run ten times as
+long (`make settling`, runs/settling.txt, 2026-12-24, extracted core) it reads Pout 0.011-0.034 dB,
+efficiency up to 0.15 point and vmim up to 0.16 V low, over the 0.02 dB, 0.1 point and 0.05 V aims:
+vhi's peak detector takes 80-140 periods (pending, settling).
 
 rb_core alone (`signoff run signoff/rb_core.toml`): DRC clean, LVS match, 34,849 um2, the layout fault
 caught by LVS, SIGNOFF PASS. Its straps meet the kit's electromigration ratings with margin 1.5 or more at

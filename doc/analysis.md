@@ -265,6 +265,26 @@ which still moves by about 40 mV after 130 periods: held at its 1-us value as a 
 band 1 to 13.78 dBm and 24.41% at 26 periods. Bench pa now measures the 10 periods ending 60 periods
 after drv_en and prints the change from the window before.
 
+The comparison with a run ten times as long (`make settling`, runs/settling.txt of 2026-12-24 16:58, the
+circuit of the table: extracted core, switch-path metal, VPA supply, deep n-wells through 10k; the ss_hot pair ran the
+deck with its load section for make vswr at 50 ohm, which reads as before: 15.865 dBm and 24.464% at tt
+in band 0 either way) puts bench pa against the same deck run for 600 periods at tt and ss_hot in both bands:
+
+| corner, band | Pout 60 / 600 periods (dBm) | efficiency (%) | Pdc (mW) | vmim (V) | von (%) |
+|---|---|---|---|---|---|
+| tt, 0 | 15.87 / 15.90 | 24.46 / 24.52 | 157.8 / 158.6 | 1.97 / 2.13 | 88.3 / 88.5 |
+| tt, 1 | 15.82 / 15.83 | 28.59 / 28.65 | 133.5 / 133.5 | 2.18 / 2.33 | 47.8 / 48.4 |
+| ss_hot, 0 | 13.36 / 13.39 | 22.16 / 22.21 | 97.9 / 98.2 | 1.66 / 1.66 | 88.3 / 88.4 |
+| ss_hot, 1 | 13.36 / 13.39 | 22.74 / 22.89 | 95.2 / 95.3 | 1.67 / 1.83 | 38.6 / 39.3 |
+
+Pout moves up to 0.034 dB (aim 0.02), efficiency up to 0.15 point (aim 0.1) and vmim, a maximum over
+the whole run, up to 0.16 V (aim 0.05); the stress rows vds_thin and vdg_thick move by 0.011 V at most.
+Every move is upward, so the 60-period bench reads the settled circuit low, never high. The slow node is
+vhi: in the long runs Pout settles after 40-140 periods and vhi after 80-140, x and dbm within 20. vhi
+is a peak detector (a 2 x 2 um diode into 0.8 pF, with 200k to VDRV) whose charge per period falls as
+it nears the drain's peak, and any bench helper that charges it faster shifts the value it starts from.
+The aims stay open in `signoff/pending` (settling).
+
 ## VPA supply and its decoupling
 
 The finite choke returns its carrier current to VPA, which bench pa holds ideal. We put the package
