@@ -295,3 +295,19 @@ are in the history.
     before the measurement found no gate edge). Fix: every point is bench pa's own deck as signoff runs
     it (sweep/session.tcl), with the controller's file linked into the folder and the point's values
     written over spice/rb_banks.spice, one ngspice run a point.
+
+## Load mismatch
+
+43. **A 2:1 load stopped the whole circuit.** Bench vswr (bench pa into a load of reflection 1/3) at
+    tt, band 0, 315 degrees stopped 4.4 ns after drv_en with "timestep too small" at the load bank's
+    p-well pw2; the other 31 runs at tt and ff_hot finished (runs/vswr_10k.txt). Under this load x
+    swings -5.7 to +8.8 V. In the first periods of the burst the off bank's x-side p-well follows x down
+    through its terminal junction (0.67 V forward) while it pumps to its negative self-bias, and through
+    the well junction's capacitance it drags the deep n-well from vhi (2.3 V, itself still rising) to
+    -0.27 V, under the substrate: two junctions forward at once, as in entry 28. The 10k from vhi
+    returns the deep n-well over about 10 ns, longer than those periods. A 30-um MIM to VDRV in place
+    of the 14-um one also finished the run, but retuned the off bank and raised the thick drain-gate at
+    ff_hot, 315 degrees, from 5.25 to 5.60 V; a pd2nw clamp from vhi to each deep n-well left the
+    operating point unsolved. Fix: the deep n-wells are fed through 5k (2k also finished, at 0.06 dB
+    and 0.3 point in band 1 at tt; 5k costs 0.006-0.016 dB and 0.05-0.08 point). The deep n-well still
+    dips to -0.2 V in that run, so the mend is a faster return, not a clamp; make vswr runs every phase.

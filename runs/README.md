@@ -20,6 +20,9 @@ operating point were removed with the generator options that made them; they are
 | pa_idle_step.txt | the commands in the file (signoff sim of bench pa at tt on this deck and on the deck of the commit before the controller) | bench pa with rb_ctrl through d_cosim against the fine-step deck without it: every figure of both bands and one run's CPU time |
 | settling.txt, settling_CORNER_bBAND.csv | `make settling` (benches/settling.tcl, bench settle of benches/drawn.toml) | bench pa (60 periods, vcas started settled) against the same deck run for 600 periods at tt and ss_hot in both bands: each row figure from both, and from the long run every 10-period window and when each figure settles |
 | settling_1us.txt, settling_1us_CORNER_bBAND.csv | `make settling` before bench pa's settled start (benches/settling.tcl at commit 65a715c) | bench pa run for about 1 us after drv_en at tt and ss_hot in both bands, 26-period bench: Pout, efficiency and the mean of x, vhi and dbm over every 10-period window, and the window from which each stays settled |
+| vswr.txt, vswr.csv | `make vswr` (benches/vswr.tcl, bench vswr of benches/drawn.toml; this record: `tclsh benches/vswr.tcl -jobs 4 -corners "tt ff_hot ss_cold"`, copied from its build folder) | bench pa into a 2:1 load at eight phases, tt, ff_hot and ss_cold, both bands: every stress figure, Pout into the load, Pdc and efficiency per run, which runs stopped, and the rating |
+| vswr_2p5.txt, vswr_2p5.csv | `tclsh benches/vswr.tcl -jobs 4 -vswr 2.5 -corners ff_hot` | the same at 2.5:1 at ff_hot, the worst corner of 2:1, where the rating stops |
+| vswr_10k.txt, vswr_10k.csv | `tclsh benches/vswr.tcl -jobs 3 -corners "tt ff_hot"` on the circuit before doc/failures.md 43 (deep n-wells through 10k) | the 2:1 runs in which tt, band 0, 315 degrees stopped |
 | model_agreement.txt | `make model-sweep` (benches/model_sweep.tcl) | bench model at every corner and band: the real-number model (model/rb_pa.sv) from that corner's block runs against the whole circuit on transistors, Pout, efficiency, DC power and turn-on share of both, extracted core |
 | model_sweep.csv | `make model-sweep` | the model over VPA 1.35-1.65 V in both bands at each corner's VDRV and temperature, from bench model's parameter file of that corner (plotted in doc/model_sweep.png) |
 | model_params_tt.txt | `make model-sweep` (written by benches/model.tcl in bench model's tt run) | the model's parameter file at tt, which bench logic reads |
