@@ -356,11 +356,15 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - partly (pending)
    * - F2
      - Into a 2:1 load at 315 degrees the thick drain-gate reaches 5.52 V at ff_hot, and at tt the run
-       stops (timestep too small in rb_bankdrv).
+       stops (timestep too small in rb_bankdrv; on the settled bench, at the load bank's p-well).
      - serious
      - ``make vswr``, the stop mended, the rating stated.
-     - ``make vswr`` record and the rating in README and datasheet: not built yet
-     - no (pending)
+     - ``make vswr`` (runs/vswr.txt): 48 runs of 2:1 at eight phases, tt, ff_hot and ss_cold, both
+       bands, all finished, thick drain-gate at most 5.22 V; the stop was the deep n-well dragged under
+       the substrate at burst start, mended by feeding the wells through 5k (doc/failures.md, 43;
+       runs/vswr_10k.txt before); 2.5:1 reaches 5.55 V at ff_hot (runs/vswr_2p5.txt). Rating 2:1 in
+       the README and the datasheet
+     - yes
    * - F3
      - Capacitance-only extraction leaves the straps' resistance out of a 1.1-ohm switch path.
      - serious

@@ -100,6 +100,17 @@ The VPA decoupling (rb_vpadc in `spice/rb_network.spice`): 200 pF of MIM units w
 damping branch, 457,000 um2, not drawn. Against an ideal supply it moves Pout by under 0.1 dB but costs
 0.70 and 0.86 point of efficiency at tt (doc/analysis.md), over the 0.5-point aim.
 
+## Load mismatch
+
+Rating: **VSWR 2:1**. Into a 2:1 load at eight phases of its reflection, at tt, ff_hot and ss_cold in
+both bands, every run finishes and every stress row holds (`make vswr`, runs/vswr.txt, 2026-12-24,
+extracted core, 48 runs): thick drain-gate at most 5.22 V (limit 5.5, the off load bank's x-side switch,
+ff_hot, band 0, 315 degrees), thin Vds 1.67 V (1.98), MIM 3.13 V (5). The rating stops under 2.5:1:
+there the same switch reaches 5.55 V at ff_hot (runs/vswr_2p5.txt). Under a 2:1 load Pout into the
+load is 14.6-17.2 dBm and the supplies draw up to 249 mW at ff_hot in band 0, over the 220-mW DC row,
+which the specification sets into 50 ohm at tt. Before the deep n-wells were fed through 5k, a 2:1 load
+at tt stopped the simulator (doc/failures.md, 43; runs/vswr_10k.txt).
+
 ## Commands
 
 On a fresh machine of this kind (Debian, as root, with ngspice, the sky130A kit under `$PDK_ROOT` and
@@ -122,7 +133,8 @@ runs/corners.txt), `make iv` and `make iv-drawn` (DC Id-Vd, drain capacitance an
 core at every corner, schematic and drawn), `make bound` (band 0 with an ideal switch, doc/analysis.md),
 `make crossings` and `make robust` (recorded block and whole-circuit runs; see `runs/README.md`),
 `make model-sweep` (bench model at every corner and the model against VPA, recorded), `make settling`
-(bench pa against its deck run ten times as long, recorded), `make rtl`
+(bench pa against its deck run ten times as long, recorded), `make vswr` (bench pa into a 2:1 load
+at eight phases and the rating, recorded; `VSWR="2 2.5"` for more ratios), `make rtl`
 (rb_ctrl for Icarus), `make values` (signoff's values into runs/signoff_values.csv) and
 `make datasheet` (doc/datasheet.md and its plots, from runs/ and a bench pa run at tt).
 
