@@ -248,7 +248,7 @@ if {![regexp {^Bench pa \((\d+) periods} $settletext -> nbench]
 }
 set settling "Against the same deck run ten times as long at tt and ss_hot in both bands\
     (`make settling`, runs/settling.txt, run $settlerun UTC, extracted core):\
-    [string map {"\n" "; "} $settleverdict]"
+    [string map {"Moved past the tolerance:\n" "these figures move past their tolerance, " "\n" "; "} $settleverdict]"
 if {![string match {*.} $settling]} { append settling . }
 
 # LOAD MISMATCH
@@ -289,7 +289,21 @@ dict for {key w} $worst {
     append vswrtable [format "| %s:1 | %s | %s | %.2f | %.0f | %.2f | %.2f | %.2f |\n" $vswr $corner $band \
         [dict get $w poutlo] [dict get $w pdc] [dict get $w thin] [dict get $w thick] [dict get $w mim]]
 }
-set vswrdoc "$rating\n\nBench pa into a mismatched load at eight phases of its reflection (`make vswr`, runs/vswr.txt and\
+# where the rating stops: a larger ratio at the worst corner, where recorded
+set beyond ""
+if {![regexp {vdg_thick_v ([0-9.]+)} $vswrlimits -> thickmax]} { fail "runs/vswr.txt names no vdg_thick_v limit" }
+if {[file exists runs/vswr_2p5.txt]} {
+    set worst25 {0 {}}
+    foreach line [lrange [split [string trim [regsub -all -line {^#.*$\n?} [slurp runs/vswr_2p5.csv] {}]] \n] 1 end] {
+        lassign [::csv::split $line] vswr corner band phase finished pout pdc eff thin thick
+        if {!$finished} { set worst25 [list stop "$corner band $band $phase degrees"]; break }
+        if {$thick > [lindex $worst25 0]} { set worst25 [list $thick "$corner band $band $phase degrees"] }
+    }
+    set beyond " At 2.5:1 (runs/vswr_2p5.txt) the worst thick drain-gate is [format %.2f [lindex $worst25 0]] V, at [lindex $worst25 1]\
+        (row vdg_thick: at most $thickmax V)."
+    if {[lindex $worst25 0] eq "stop"} { set beyond " At 2.5:1 (runs/vswr_2p5.txt) a run stopped, at [lindex $worst25 1]." }
+}
+set vswrdoc "$rating$beyond\n\nBench pa into a mismatched load at eight phases of its reflection (`make vswr`, runs/vswr.txt and\
 runs/vswr.csv, run $vswrrun UTC, extracted core; $stopped runs stopped), the worst of the eight phases\
 for each corner and band. The stress limits (V) are the rows of the table above:\
 $vswrlimits. Pout is the power into the load.\n\n$vswrtable"
