@@ -14,9 +14,10 @@ rb_pa, gives Pout and overall efficiency against band, VPA, VDRV and temperature
 extracted core and the driver. The datasheet is `doc/datasheet.md`.
 
 With the switch path's metal and the VPA supply (bond wire and on-chip decoupling) in every bench,
-Pout at tt is 15.8-15.9 dBm in both bands, under the 16-dBm row, and overall efficiency at ss_hot is
-22-23% against 25%. The stress rows, the DC row, h2, pout_min and the logic and flow rows are met. The
-turn-on share is far over its limit. Every row not met, and every part not built, stands in
+Pout at tt is 15.8-15.9 dBm in both bands, under the 16-dBm row, and overall efficiency is 22-23% at
+ss_hot (both bands) and ff_hot (band 0) and 24.4% at tt in band 0, against 25%. The stress rows, the DC
+row, h2, pout_min and the logic and flow rows are met. The turn-on share is far over its limit. The IP
+is rated for a 2:1 load (below). Every row not met, and every part not built, stands in
 `signoff/pending`.
 
 ## Block diagram
@@ -52,36 +53,39 @@ core (picture below).
 
 ## Results
 
-From `make sweep` (runs/ab_sweep_joint.csv, point j0, the pick; 2026-12-24): bench pa with the
-extracted rb_core (Magic, capacitance only), the switch-path metal (0.19 ohm) and the VPA supply, the
-other blocks as schematics, 60 periods after drv_en with vcas started settled. Band 0 is 2.4 GHz, band 1
-is 1.95 GHz. CI's own run of the same circuit at all five corners is in its log; `doc/datasheet.md`
-still lists the figures of the circuit before the metal and the supply were added, until `make values
-datasheet` is run again.
+From CI's `signoff run signoff/rose_band.toml` of ece3143 (2026-12-24, runs/signoff_values.csv): bench pa
+with the extracted rb_core (Magic, capacitance only), the switch-path metal (0.19 ohm) and the VPA
+supply, the other blocks as schematics, 60 periods after drv_en with vcas started settled. Band 0 is
+2.4 GHz, band 1 is 1.95 GHz. `doc/datasheet.md` gives every row with its margin.
 
-| row | limit | band | tt | ss_hot | ss_cold | status |
-|---|---|---|---|---|---|---|
-| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 15.87 | 13.36 | 15.82 | pout_typ pending |
-| | | 1 | 15.82 | 13.36 | 15.81 | pout_typ pending |
-| eff_overall | >= 25 % | 0 | 24.46 | 22.16 | 29.50 | pending |
-| | | 1 | 28.59 | 22.74 | 26.51 | pending |
-| von_ratio | <= 15 % | 0 / 1 | 88.3 / 47.8 | 88.3 / 38.6 | 81.8 / 30.7 | pending, out of reach |
-| vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | met |
-| vdg_thick | <= 5.5 V | 0 / 1 | 3.78 / 2.20 | 3.20 / 1.67 | 3.71 / 2.48 | met |
-| vmim (project row) | <= 5 V | 0 / 1 | 1.97 / 2.18 | 1.66 / 1.67 | 2.13 / 2.38 | met |
-| pdc_total | <= 220 mW | 0 | 157.8 | | | met |
-| h2 | <= -30 dBc | 0 / 1 | -40.6 / -30.8 | | | met |
+| row | limit | band | tt | ss_hot | ss_cold | ff_hot | ff_cold_lowdrv | status |
+|---|---|---|---|---|---|---|---|---|
+| Pout (pout_typ at tt, pout_min everywhere) | >= 16 / 13 dBm | 0 | 15.86 | 13.36 | 15.82 | 17.06 | 17.12 | pout_typ pending |
+| | | 1 | 15.80 | 13.35 | 15.80 | 16.47 | 16.77 | pout_typ pending |
+| eff_overall | >= 25 % | 0 | 24.42 | 22.12 | 29.47 | 22.88 | 31.88 | pending |
+| | | 1 | 28.51 | 22.73 | 26.53 | 26.41 | 33.13 | pending |
+| von_ratio | <= 15 % | 0 | 88.3 | 88.3 | 81.9 | 90.5 | 73.3 | pending, out of reach |
+| | | 1 | 48.0 | 38.8 | 30.8 | 54.0 | 27.9 | pending, out of reach |
+| vds_thin | <= 1.98 V | both | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | met |
+| vdg_thick | <= 5.5 V | 0 | 3.78 | 3.19 | 3.72 | 4.12 | 3.81 | met |
+| | | 1 | 2.20 | 1.67 | 2.47 | 2.52 | 2.91 | met |
+| vmim (project row) | <= 5 V | 0 | 2.03 | 1.66 | 2.24 | 2.50 | 2.66 | met |
+| | | 1 | 2.25 | 1.71 | 2.51 | 2.75 | 3.00 | met |
+| model_agreement | <= 1 dB | 0 / 1 | 0.28 / 0.27 | 0.36 / 0.06 | 0.40 / 0.13 | 0.26 / 0.35 | 0.33 / 0.37 | met |
+| pdc_total | <= 220 mW | 0 | 157.9 | | | | | met |
+| h2 | <= -30 dBc | 0 / 1 | -40.5 / -30.8 | | | | | met |
 
-CI's run of 603f640 (2026-12-24, extracted core) read pout_mismatch 15.80-15.90 dBm over the 8
-mismatch samples at tt in both bands (a spread of 0.1 dB, all under 16 because the nominal point is) and
-von_mismatch 46-89%.
+The same run read pout_mismatch 15.78-15.89 dBm over the 8 mismatch samples at tt in both bands (a
+spread of 0.1 dB, all under 16 because the nominal point is) and von_mismatch 46-89%. The logic and
+flow rows are met.
 
 The sweep's rule keeps every met row first, with Pout at tt at least 0.05 dB over 16 dBm, then the
 highest worst-corner efficiency. No point of the sweep kept pout_typ in both bands, so it took the
 point with the fewest missed rows (two, pout_typ in each band) and the highest worst efficiency. The
 drain bank at twice its size (attempt E, in the sweep) and a switched match bank (attempt F,
 runs/attempts/eff_overall_f) both stayed below 25% at ss_hot. doc/analysis.md gives the joint-band
-limit.
+limit. The sweep ran with the deep n-wells fed through 10k; the 5k that mends the stop under a 2:1 load
+(doc/failures.md, 43) costs 0.006-0.016 dB and 0.05-0.08 point at tt.
 
 Bench pa holds vcas at its own DC value for the first periods after drv_en, so M2's gate charge does not
 leave vcas low for a microsecond, and measures the 10 periods that end 60 periods after drv_en. It prints
@@ -120,11 +124,11 @@ the `signoff` command; `setup.sh` installs the rest and says what is missing):
     bash setup.sh && make test    # the tests, as CI runs them: make unit, signoff run, the pending list
 
 CI (`.ci/run`, which runs `bash setup.sh && make test`) on a clean clone with an empty HOME on this
-machine's 8 cores took 2773 s (runs/ci_time.txt, 2026-12-24): unit 49 passed, rb_core SIGNOFF PASS,
-rose_band SIGNOFF OPEN with 11 of 16 spec items passed and all 3 planted faults caught. That is over the
-30-minute aim: the faults rerun bench pa for each planted slip (1513 s). One bench pa run takes about
-175 s of one core at tt (a sweep point, build/grid, 2026-12-24), over the 60-s aim; both stay open in
-`signoff/pending` (ci_time).
+machine's 8 cores took 2662 s (runs/ci_time.txt, 2026-12-24, ece3143): unit 50 passed, rb_core SIGNOFF
+PASS, rose_band SIGNOFF OPEN with 11 of 16 spec items passed and all 3 planted faults caught. That is
+over the 30-minute aim: the faults rerun bench pa for each planted slip (1318 s). One bench pa run takes
+about 175 s of one core at tt (a sweep point, build/grid, 2026-12-24), over the 60-s aim; both stay open
+in `signoff/pending` (ci_time).
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
 committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick on

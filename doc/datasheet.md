@@ -11,13 +11,13 @@ drawn core.
 
 ```
             VDRV (1.62-1.98 V)                                 VPA (1.35-1.65 V)
-              |                                                    |
- carrier -50R-+-> rb_driver --gsw--> +------ rb_core (drawn) -----+ Lc = L0/H (lumped, Q 20, H 7)
+              |                                                    | bond wire 1 nH; pad: rb_vpadc 200 pF, damped
+ carrier -50R-+-> rb_driver --gsw--> +------ rb_core (drawn) -----+ Lc = L0/H - 30 pH (Q 20, H 6.5)
  (0..VDRV)      NAND + 3 inverters,  | M1 nfet_01v8 1200 um       |
                 stuck-high guard     | M2 g5v0d10v5 9600 um (vcas)|
                      ^ drv_en        | drain bank: 2 MIM + switch +-- drain
  pd ------> rb_ctrl -+               +----------------------------+     |
- band ----> (RTL, 100-clock wait)                                       = C0 0.85 pF || rb_lbank
+ band ----> (RTL, 100-clock wait)                                       = C0 0.85 pF || rb_lbank (30-um MIMs)
  clk, rst_n ->  |                                                       |  (x biased by the bank, 50k;
                 +--bank--> rb_bankdrv --gd--> drain bank switch         |   deep n-wells from a peak
                                  \--gl--> rb_lbank (3 MIMs,             |   detector on the drain)
@@ -76,60 +76,76 @@ before the new band's carrier, or hold pd high over the change. Bench logic chec
 ## Results
 
 Every row of the specification at every corner, with its limit and its worst margin (negative where the
-row is missed). Source: signoff run signoff/rose_band.toml (CI, .ci/run on a clean clone with an empty HOME, 8 cores), 2026-12-24 07:05 UTC; copied by make values. The view column says where the figure comes from: the whole
+row is missed). Source: signoff run signoff/rose_band.toml (CI, .ci/run on a clean clone of ece3143 with an empty HOME, 8 cores), 2026-12-24 19:11 UTC; copied by make values. The view column says where the figure comes from: the whole
 circuit on transistors with rb_core drawn and extracted (capacitance only) and the other blocks as
 schematics, the model against that circuit, the RTL, or the routed controller.
 
 | row | limit | band | tt | ss_hot | ss_cold | ff_hot | ff_cold_lowdrv | worst margin | view | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pout_min | >= 13 dBm | 2.4 GHz | 16.19 | 13.67 | 16.07 | 17.43 | 17.41 | 0.671 | extracted rb_core, rest schematic | met |
-| pout_min | >= 13 dBm | 1.95 GHz | 16.30 | 13.45 | 15.73 | 17.16 | 17.42 | 0.453 | extracted rb_core, rest schematic | met |
-| pout_typ | >= 16 dBm | 2.4 GHz | 16.19 |  |  |  |  | 0.192 | extracted rb_core, rest schematic | met |
-| pout_typ | >= 16 dBm | 1.95 GHz | 16.30 |  |  |  |  | 0.298 | extracted rb_core, rest schematic | met |
-| eff_overall | >= 25 % | 2.4 GHz | 27.59 | 24.92 | 32.16 | 26.07 | 34.93 | -0.0849 | extracted rb_core, rest schematic | not met |
-| eff_overall | >= 25 % | 1.95 GHz | 31.67 | 22.54 | 24.53 | 30.78 | 36.74 | -2.46 | extracted rb_core, rest schematic | not met |
-| von_ratio | <= 15 % | 2.4 GHz | 83.62 | 82.47 | 75.78 | 86.08 | 67.45 | -71.08 | extracted rb_core, rest schematic | not met |
-| von_ratio | <= 15 % | 1.95 GHz | 37.71 | 27.78 | 22.14 | 45.78 | 20.60 | -30.78 | extracted rb_core, rest schematic | not met |
-| vds_thin | <= 1.98 V | 2.4 GHz | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | 0.314 | extracted rb_core, rest schematic | met |
-| vds_thin | <= 1.98 V | 1.95 GHz | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | 0.314 | extracted rb_core, rest schematic | met |
-| vdg_thick | <= 5.5 V | 2.4 GHz | 3.87 | 3.25 | 3.78 | 4.28 | 3.93 | 1.22 | extracted rb_core, rest schematic | met |
-| vdg_thick | <= 5.5 V | 1.95 GHz | 2.56 | 1.73 | 2.58 | 3.02 | 3.23 | 2.27 | extracted rb_core, rest schematic | met |
-| pdc_total | <= 220 mW | 2.4 GHz | 150.8 |  |  |  |  | 69.17 | extracted rb_core, rest schematic | met |
-| h2 | <= -30 dBc | 2.4 GHz | -40.43 |  |  |  |  | 10.43 | extracted rb_core, rest schematic | met |
-| h2 | <= -30 dBc | 1.95 GHz | -30.40 |  |  |  |  | 0.401 | extracted rb_core, rest schematic | met |
-| eff_typ | >= 35 % | 2.4 GHz | 27.59 |  |  |  |  | -7.41 | extracted rb_core, rest schematic | missed (stretch) |
-| eff_typ | >= 35 % | 1.95 GHz | 31.67 |  |  |  |  | -3.33 | extracted rb_core, rest schematic | missed (stretch) |
-| pout_mismatch | >= 16 dBm | 2.4 GHz | 16.16 to 16.22 (8 samples) |  |  |  |  | 0.158 | extracted rb_core, rest schematic | met |
-| pout_mismatch | >= 16 dBm | 1.95 GHz | 16.28 to 16.31 (8 samples) |  |  |  |  | 0.282 | extracted rb_core, rest schematic | met |
-| von_mismatch | <= 15 % | 2.4 GHz | 82.52 to 84.63 (8 samples) |  |  |  |  | -69.63 | extracted rb_core, rest schematic | not met |
-| von_mismatch | <= 15 % | 1.95 GHz | 35.95 to 39.35 (8 samples) |  |  |  |  | -24.35 | extracted rb_core, rest schematic | not met |
-| model_agreement | <= 1.0 dB | 2.4 GHz | 0.167 | 0.194 | 0.26 | 0.122 | 0.269 | 0.731 | model vs transistors (extracted rb_core, rest schematic) | met |
-| model_agreement | <= 1.0 dB | 1.95 GHz | 0.135 | 0.204 | 0.314 | 0.179 | 0.236 | 0.686 | model vs transistors (extracted rb_core, rest schematic) | met |
+| pout_min | >= 13 dBm | 2.4 GHz | 15.86 | 13.36 | 15.82 | 17.06 | 17.12 | 0.357 | extracted rb_core, rest schematic | met |
+| pout_min | >= 13 dBm | 1.95 GHz | 15.80 | 13.35 | 15.80 | 16.47 | 16.77 | 0.353 | extracted rb_core, rest schematic | met |
+| pout_typ | >= 16 dBm | 2.4 GHz | 15.86 |  |  |  |  | -0.141 | extracted rb_core, rest schematic | not met |
+| pout_typ | >= 16 dBm | 1.95 GHz | 15.80 |  |  |  |  | -0.2 | extracted rb_core, rest schematic | not met |
+| eff_overall | >= 25 % | 2.4 GHz | 24.42 | 22.12 | 29.47 | 22.88 | 31.88 | -2.88 | extracted rb_core, rest schematic | not met |
+| eff_overall | >= 25 % | 1.95 GHz | 28.51 | 22.73 | 26.53 | 26.41 | 33.13 | -2.27 | extracted rb_core, rest schematic | not met |
+| von_ratio | <= 15 % | 2.4 GHz | 88.32 | 88.34 | 81.87 | 90.50 | 73.30 | -75.50 | extracted rb_core, rest schematic | not met |
+| von_ratio | <= 15 % | 1.95 GHz | 47.96 | 38.80 | 30.80 | 54.00 | 27.90 | -39.00 | extracted rb_core, rest schematic | not met |
+| vds_thin | <= 1.98 V | 2.4 GHz | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | 0.313 | extracted rb_core, rest schematic | met |
+| vds_thin | <= 1.98 V | 1.95 GHz | 1.43 | 1.32 | 1.07 | 1.67 | 1.17 | 0.313 | extracted rb_core, rest schematic | met |
+| vdg_thick | <= 5.5 V | 2.4 GHz | 3.78 | 3.19 | 3.72 | 4.12 | 3.81 | 1.38 | extracted rb_core, rest schematic | met |
+| vdg_thick | <= 5.5 V | 1.95 GHz | 2.2 | 1.67 | 2.47 | 2.52 | 2.91 | 2.59 | extracted rb_core, rest schematic | met |
+| pdc_total | <= 220 mW | 2.4 GHz | 157.9 |  |  |  |  | 62.15 | extracted rb_core, rest schematic | met |
+| h2 | <= -30 dBc | 2.4 GHz | -40.55 |  |  |  |  | 10.55 | extracted rb_core, rest schematic | met |
+| h2 | <= -30 dBc | 1.95 GHz | -30.81 |  |  |  |  | 0.807 | extracted rb_core, rest schematic | met |
+| eff_typ | >= 35 % | 2.4 GHz | 24.42 |  |  |  |  | -10.58 | extracted rb_core, rest schematic | missed (stretch) |
+| eff_typ | >= 35 % | 1.95 GHz | 28.51 |  |  |  |  | -6.49 | extracted rb_core, rest schematic | missed (stretch) |
+| pout_mismatch | >= 16 dBm | 2.4 GHz | 15.82 to 15.89 (8 samples) |  |  |  |  | -0.175 | extracted rb_core, rest schematic | not met |
+| pout_mismatch | >= 16 dBm | 1.95 GHz | 15.78 to 15.82 (8 samples) |  |  |  |  | -0.219 | extracted rb_core, rest schematic | not met |
+| von_mismatch | <= 15 % | 2.4 GHz | 87.42 to 89.15 (8 samples) |  |  |  |  | -74.15 | extracted rb_core, rest schematic | not met |
+| von_mismatch | <= 15 % | 1.95 GHz | 46.28 to 49.53 (8 samples) |  |  |  |  | -34.53 | extracted rb_core, rest schematic | not met |
+| model_agreement | <= 1.0 dB | 2.4 GHz | 0.284 | 0.363 | 0.402 | 0.256 | 0.334 | 0.598 | model vs transistors (extracted rb_core, rest schematic) | met |
+| model_agreement | <= 1.0 dB | 1.95 GHz | 0.272 | 0.0638 | 0.126 | 0.349 | 0.372 | 0.628 | model vs transistors (extracted rb_core, rest schematic) | met |
 | logic_bench | <= 0 |  | 0 |  |  |  |  | 0 | RTL | met |
 | logic_reset | <= 0 |  | 0 |  |  |  |  | 0 | RTL | met |
 | flow_setup | >= 0 ns |  | 10.47 |  |  |  |  | 10.47 | routed | met |
 | flow_hold | >= 0 ns |  | 0.156 |  |  |  |  | 0.156 | routed | met |
 | flow_violations | <= 0 |  | 0 |  |  |  |  | 0 | routed | met |
-| vmim | <= 5.0 V | 2.4 GHz | 1.91 | 1.61 | 1.98 | 2.3 | 2.46 | 2.54 | extracted rb_core, rest schematic | met |
-| vmim | <= 5.0 V | 1.95 GHz | 2.22 | 1.68 | 2.12 | 2.55 | 2.71 | 2.29 | extracted rb_core, rest schematic | met |
+| vmim | <= 5.0 V | 2.4 GHz | 2.03 | 1.66 | 2.24 | 2.5 | 2.66 | 2.34 | extracted rb_core, rest schematic | met |
+| vmim | <= 5.0 V | 1.95 GHz | 2.25 | 1.71 | 2.51 | 2.75 | 3 | 2 | extracted rb_core, rest schematic | met |
 
 
-Bench pa takes its figures 26 carrier periods after the driver enable. Run for 1 us at tt and ss_hot
-(`make settling`, runs/settling_1us.txt, extracted core before its electromigration mend), Pout ends 0.11 to
-0.34 dB higher, band 1's efficiency at ss_hot 24.5% instead of 22.6%, and band 0's 0.04 point lower,
-because vcas recovers slowly from the charge M2's gate takes at its first conduction. The extraction
-holds capacitance only: the switch path's metal, 0.19 ohm by hand, costs 0.27 to 0.30 dB and 1.9 to 2.8
-points at tt in a trial run, and the VPA bond wire with the best decoupling tried costs 0.70 to 0.86
-point (doc/analysis.md). Neither is in the table yet.
+Bench pa takes its figures over the 10 carrier periods that end 60 periods after the driver enable,
+with vcas started at its own settled value (a hold in the bench only, over the first 14 periods), and
+prints the change from the 10 periods before. Against the same deck run ten times as long at tt and ss_hot in both bands (`make settling`, runs/settling.txt, run 2026-12-24 16:58 UTC, extracted core): these figures move past their tolerance, tt band 0 pout_dbm moves +0.034 (tolerance 0.02); tt band 0 pdc_mw moves +0.862 (tolerance 0.1); tt band 0 vmim_max_v moves +0.163 (tolerance 0.05); tt band 0 von_pct moves +0.203 (tolerance 0.1); tt band 1 vmim_max_v moves +0.158 (tolerance 0.05); tt band 1 von_pct moves +0.624 (tolerance 0.1); ss_hot band 0 pout_dbm moves +0.023 (tolerance 0.02); ss_hot band 0 pdc_mw moves +0.297 (tolerance 0.1); ss_hot band 1 pout_dbm moves +0.033 (tolerance 0.02); ss_hot band 1 eff_pct moves +0.148 (tolerance 0.1); ss_hot band 1 pdc_mw moves +0.111 (tolerance 0.1); ss_hot band 1 vmim_max_v moves +0.155 (tolerance 0.05); ss_hot band 1 von_pct moves +0.638 (tolerance 0.1). The switch path's metal (0.19 ohm by hand,
+doc/analysis.md) and the VPA supply (a 1-nH, 0.1-ohm bond wire and the on-chip decoupling rb_vpadc) are
+in every bench, so in the table. Against an ideal VPA the decoupling costs 0.70 and 0.86 point of
+efficiency at tt (doc/analysis.md).
 
 ### Rows not met
 
 We list each missed row with its best figure and where its analysis and recorded attempts are.
 
-- **eff_overall**: band 1 22.5% at ss_hot and 24.5% at ss_cold, band 0 24.9% at ss_hot (limit 25; band 0 elsewhere 26.1-34.9%, band 1 elsewhere 30.8-36.7%); run for 1 us, ss_hot gives 24.5% in band 1 and 24.95% in band 0 (runs/settling_1us.txt): doc/analysis.md, runs/attempts/band1_network, eff_overall_b, eff_overall_c, eff_overall_d, runs/ab_sweep_joint.csv
-- **von_ratio**: band 0 67-86%, band 1 21-46% (limit 15): the drawn core gives 31-61 mA/pF against 106-130 (doc/analysis.md); best tried 9.5% at 16.20 dBm at tt with a driver that stops at ss, and 13.9% at 15.74 dBm with a retuned network (runs/attempts/von_ratio_a-c)
-- **von_mismatch**: band 0 82.5-84.6% over its 8 samples (limit 15; band 1 36.0-39.3%); best tried 10.2-12.7% on all 8 samples at 16.7 dBm but 236-239 mW over the DC row, and 12.1-13.6% at 15.8 dBm (runs/attempts/von_mismatch_a-c, doc/analysis.md)
+- **pout_typ**: 15.86 dBm in band 0 and 15.80 dBm in band 1 at tt (limit 16) once the switch-path metal (0.19 ohm) and the VPA supply are in every bench; no swept point reaches 16 in both bands (best 16.05 in band 0 at H 7.5, 16.01 in band 1 at H 7 with C0 0.9 pF, runs/ab_sweep_*.csv; a 6.6-ohm match adds 0.03 dB): doc/analysis.md, "Both bands at the slow corners"
+- **eff_overall**: band 0 24.4% at tt, 22.1% at ss_hot and 22.9% at ff_hot, band 1 22.7% at ss_hot (limit 25; 26.4-33.1% elsewhere); attempts band1_network, eff_overall_b-d, the drain bank at 2 units and 6 rows (E, runs/ab_sweep_joint.csv, at most 23.2% worst) and the match bank (eff_overall_f, 20.25% worst on the earlier point): doc/analysis.md
+- **von_ratio**: band 0 67-90%, band 1 21-46% (limit 15): the drawn core gives 31-61 mA/pF against 106-130 (doc/analysis.md); best tried 9.5% at 16.20 dBm at tt with a driver that stops at ss, and 13.9% at 15.74 dBm with a retuned network (runs/attempts/von_ratio_a-c)
+- **pout_mismatch**: 15.78-15.89 dBm over the 8 samples at tt in both bands (limit 16): the nominal point itself is under 16 dBm (pout_typ above); the spread is 0.1 dB
+- **von_mismatch**: band 0 up to 89% over its 8 samples (band 1 from 46%) (limit 15); best tried 10.2-12.7% on all 8 samples at 16.7 dBm but 236-239 mW over the DC row, and 12.1-13.6% at 15.8 dBm (runs/attempts/von_mismatch_a-c, doc/analysis.md)
 
+
+## Load mismatch
+
+Rating: every stress row holds at every phase and corner run up to 2:1. At 2.5:1 (runs/vswr_2p5.txt) the worst thick drain-gate is 5.55 V, at ff_hot band 0 315 degrees (row vdg_thick: at most 5.5 V).
+
+Bench pa into a mismatched load at eight phases of its reflection (`make vswr`, runs/vswr.txt and runs/vswr.csv, run 2026-12-24 17:53 UTC, extracted core; 0 runs stopped), the worst of the eight phases for each corner and band. The stress limits (V) are the rows of the table above: vds_thin_v 1.98, vdg_thick_v 5.5, vmim_max_v 5.0. Pout is the power into the load.
+
+| VSWR | corner | band | Pout min (dBm) | Pdc max (mW) | thin Vds max (V) | thick Vdg max (V) | MIM max (V) |
+|---|---|---|---|---|---|---|---|
+| 2:1 | tt | 0 | 15.03 | 180 | 1.43 | 4.78 | 2.48 |
+| 2:1 | tt | 1 | 14.57 | 160 | 1.43 | 2.26 | 2.79 |
+| 2:1 | ff_hot | 0 | 16.39 | 249 | 1.67 | 5.22 | 2.99 |
+| 2:1 | ff_hot | 1 | 14.88 | 196 | 1.67 | 2.57 | 3.13 |
+| 2:1 | ss_cold | 0 | 14.91 | 150 | 1.07 | 4.68 | 2.64 |
+| 2:1 | ss_cold | 1 | 14.80 | 168 | 1.07 | 2.68 | 2.71 |
 
 ## Curves
 
