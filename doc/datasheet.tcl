@@ -303,7 +303,11 @@ if {[file exists runs/vswr_2p5.txt]} {
         (row vdg_thick: at most $thickmax V)."
     if {[lindex $worst25 0] eq "stop"} { set beyond " At 2.5:1 (runs/vswr_2p5.txt) a run stopped, at [lindex $worst25 1]." }
 }
-set vswrdoc "$rating$beyond\n\nBench pa into a mismatched load at eight phases of its reflection (`make vswr`, runs/vswr.txt and\
+# where 2:1 fails, outside make vswr's corners
+set coldfail " At ff_cold_lowdrv in band 0 a 2:1 load fails at 300 to 330 degrees: the run stops a few nanoseconds\
+    after drv_en with the load bank's x-side p-well forward-biased to x and its deep n-well under the substrate\
+    (bench vswr, extracted core; doc/failures.md, 44)."
+set vswrdoc "$rating$coldfail$beyond\n\nBench pa into a mismatched load at eight phases of its reflection (`make vswr`, runs/vswr.txt and\
 runs/vswr.csv, run $vswrrun UTC, extracted core; $stopped runs stopped), the worst of the eight phases\
 for each corner and band. The stress limits (V) are the rows of the table above:\
 $vswrlimits. Pout is the power into the load.\n\n$vswrtable"

@@ -328,7 +328,8 @@ Review of the drawn core at every corner
 ----------------------------------------
 
 The landed point on the extracted core was read at every corner, with long runs of bench pa, runs into a
-2:1 load and probes of the slow corners (F1-F5), and a review of the plan that followed added C1-C5.
+2:1 load and probes of the slow corners (F1-F5), a review of the plan that followed added C1-C5, and a
+read of the documents against the runs added F6.
 Their work comes after the model, the controller and the datasheet; until it lands each stands in
 ``signoff/pending``.
 
@@ -362,8 +363,8 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - ``make vswr`` (runs/vswr.txt): 48 runs of 2:1 at eight phases, tt, ff_hot and ss_cold, both
        bands, all finished, thick drain-gate at most 5.22 V; the stop was the deep n-well dragged under
        the substrate at burst start, mended by feeding the wells through 5k (doc/failures.md, 43;
-       runs/vswr_10k.txt before); 2.5:1 reaches 5.55 V at ff_hot (runs/vswr_2p5.txt). Rating 2:1 in
-       the README and the datasheet
+       runs/vswr_10k.txt before); 2.5:1 reaches 5.55 V at ff_hot (runs/vswr_2p5.txt). Rating 2:1 at
+       tt, ff_hot and ss_cold in the README and the datasheet
      - yes
    * - F3
      - Capacitance-only extraction leaves the straps' resistance out of a 1.1-ohm switch path.
@@ -385,6 +386,13 @@ Their work comes after the model, the controller and the datasheet; until it lan
      - minor
      - The sweep writes the drain bank's unit count for band 1.
      - ``make sweep`` writes db_units and db_rows (runs/ab_sweep_1g95_d2x6.csv, runs/ab_sweep_joint.csv)
+     - yes
+   * - F6
+     - The 2:1 rating missed ff_cold_lowdrv; the wait's text omitted the 20-pF DC block.
+     - serious
+     - Narrow the rating; correct the text.
+     - README, datasheet: 2:1 fails at ff_cold_lowdrv band 0, 300-330 degrees; x settles in about 1 us
+       (doc/failures.md, 44, 45)
      - yes
    * - C1
      - A match bank at the 2.8-pF target costs band 0 about 0.6 point at ss_hot, where it has none to

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module rb_ctrl #(
-    parameter int WAIT = 100  // 2 us at 50 MHz; bank terminals relax in about 0.4 us (estimate)
+    parameter int WAIT = 100  // 2 us at 50 MHz (x relaxes over about 1 us, so is still settling at drv_en)
 ) (
     input  logic clk,
     input  logic rst_n,

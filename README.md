@@ -17,8 +17,8 @@ With the switch path's metal and the VPA supply (bond wire and on-chip decouplin
 Pout at tt is 15.8-15.9 dBm in both bands, under the 16-dBm row, and overall efficiency is 22-23% at
 ss_hot (both bands) and ff_hot (band 0) and 24.4% at tt in band 0, against 25%. The stress rows, the DC
 row, h2, pout_min and the logic and flow rows are met. The turn-on share is far over its limit. The IP
-is rated for a 2:1 load (below). Every row not met, and every part not built, stands in
-`signoff/pending`.
+is rated for a 2:1 load at tt, ff_hot and ss_cold (below). Every row not met, and every part not built,
+stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -106,14 +106,17 @@ damping branch, 457,000 um2, not drawn. Against an ideal supply it moves Pout by
 
 ## Load mismatch
 
-Rating: **VSWR 2:1**. Into a 2:1 load at eight phases of its reflection, at tt, ff_hot and ss_cold in
-both bands, every run finishes and every stress row holds (`make vswr`, runs/vswr.txt, 2026-12-24,
-extracted core, 48 runs): thick drain-gate at most 5.22 V (limit 5.5, the off load bank's x-side switch,
-ff_hot, band 0, 315 degrees), thin Vds 1.67 V (1.98), MIM 3.13 V (5). The rating stops under 2.5:1:
-there the same switch reaches 5.55 V at ff_hot (runs/vswr_2p5.txt). Under a 2:1 load Pout into the
-load is 14.6-17.2 dBm and the supplies draw up to 249 mW at ff_hot in band 0, over the 220-mW DC row,
-which the specification sets into 50 ohm at tt. Before the deep n-wells were fed through 5k, a 2:1 load
-at tt stopped the simulator (doc/failures.md, 43; runs/vswr_10k.txt).
+Rating: **VSWR 2:1**. At ff_cold_lowdrv in band 0 a 2:1 load fails at 300 to 330 degrees: the run stops
+a few nanoseconds after drv_en with the load bank's x-side p-well forward-biased to x and its deep
+n-well under the substrate (bench vswr, extracted core; doc/failures.md, 44). Into a 2:1 load at eight
+phases of its reflection, at tt, ff_hot and ss_cold in both bands, every run finishes and every stress
+row holds (`make vswr`, runs/vswr.txt, 2026-12-24, extracted core, 48 runs): thick drain-gate at most
+5.22 V (limit 5.5, the off load bank's x-side switch, ff_hot, band 0, 315 degrees), thin Vds 1.67 V
+(1.98), MIM 3.13 V (5). The rating stops under 2.5:1: there the same switch reaches 5.55 V at ff_hot
+(runs/vswr_2p5.txt). Under a 2:1 load Pout into the load is 14.6-17.2 dBm and the supplies draw up to
+249 mW at ff_hot in band 0, over the 220-mW DC row, which the specification sets into 50 ohm at tt.
+Before the deep n-wells were fed through 5k, a 2:1 load at tt stopped the simulator (doc/failures.md,
+43; runs/vswr_10k.txt).
 
 ## Commands
 

@@ -52,11 +52,11 @@ VPA (1.35-1.65 V) reaches the drain through the choke only.
 ## Operation
 
 After reset, after pd falls and after every band change, the controller waits 100 clocks (2 us at
-50 MHz) before it raises the driver enable. The wait covers the load-bank gates, the relaxation of
-their terminals through their bias resistors (about 0.4 us by estimate) and the cascode bias after
-reset. A band change while transmitting
-drops the enable first, then moves the banks, then waits again. A pd pulse shorter than one clock
-still restarts the whole sequence.
+50 MHz) before it raises the driver enable. The wait covers the load-bank gates and the cascode bias
+after reset. x and the load bank's terminals relax through their 50k bias resistors against the
+network's 20-pF DC block (about 1 us), so they are still settling when the driver enable rises. A band
+change while transmitting drops the enable first, then moves the banks, then waits again. A pd pulse
+shorter than one clock still restarts the whole sequence.
 
 The driver enable falls up to three clock edges after the band pin changes (the synchroniser, then the
 controller), while the banks still hold the old band: change the band pin at least three clock periods
@@ -134,7 +134,7 @@ We list each missed row with its best figure and where its analysis and recorded
 
 ## Load mismatch
 
-Rating: every stress row holds at every phase and corner run up to 2:1. At 2.5:1 (runs/vswr_2p5.txt) the worst thick drain-gate is 5.55 V, at ff_hot band 0 315 degrees (row vdg_thick: at most 5.5 V).
+Rating: every stress row holds at every phase and corner run up to 2:1. At ff_cold_lowdrv in band 0 a 2:1 load fails at 300 to 330 degrees: the run stops a few nanoseconds after drv_en with the load bank's x-side p-well forward-biased to x and its deep n-well under the substrate (bench vswr, extracted core; doc/failures.md, 44). At 2.5:1 (runs/vswr_2p5.txt) the worst thick drain-gate is 5.55 V, at ff_hot band 0 315 degrees (row vdg_thick: at most 5.5 V).
 
 Bench pa into a mismatched load at eight phases of its reflection (`make vswr`, runs/vswr.txt and runs/vswr.csv, run 2026-12-24 17:53 UTC, extracted core; 0 runs stopped), the worst of the eight phases for each corner and band. The stress limits (V) are the rows of the table above: vds_thin_v 1.98, vdg_thick_v 5.5, vmim_max_v 5.0. Pout is the power into the load.
 

@@ -311,3 +311,30 @@ are in the history.
     operating point unsolved. Fix: the deep n-wells are fed through 5k (2k also finished, at 0.06 dB
     and 0.3 point in band 1 at tt; 5k costs 0.006-0.016 dB and 0.05-0.08 point). The deep n-well still
     dips to -0.2 V in that run, so the mend is a faster return, not a clamp; make vswr runs every phase.
+
+44. **The 2:1 rating was stated for a corner where it fails.** The rating rested on make vswr, which
+    runs tt, ff_hot and ss_cold only. Bench vswr (extracted core, deep n-wells fed through 5k, gmag
+    1/3) at ff_cold_lowdrv (ff, VDRV 1.62 V, VPA 1.65 V, -40 C) in band 0 stops 2.8 ns after drv_en
+    with "timestep too small" at xtop.xlb.pw2 at 300, 315 and 330 degrees; 180 degrees finishes (16.49
+    dBm), as does 50 ohm (17.12 dBm). At the stop x swings -6.1 to +9.2 V, pw2 is 0.83 V forward to x
+    and dnw2 0.32 V under the substrate: the two-junction state of entry 43, at the corner with the
+    largest swing and the lowest VDRV. A load of the same reflection built as a series R with an L or a
+    C stops the same way at 315 degrees, with trap or gear integration. These runs are not recorded in
+    runs/. Fix: none in the circuit; the README and the datasheet rate 2:1 at tt, ff_hot and ss_cold
+    and state that ff_cold_lowdrv fails in band 0 at 300 to 330 degrees.
+
+## Band-change wait
+
+45. **The wait's estimate left out the network's DC block.** The datasheet and rb_ctrl's comment put the
+    relaxation of the load bank's terminals at about 0.4 us, and rb_lbank's comment put x's at 30 ns;
+    both left out the 20-pF DC block, which x reaches through L0 and the match's series L. With the bank
+    off, x and the terminals relax through the 50k bias resistors against that block, about 1 us. In
+    bench pa at tt in band 1 (make datasheet, build/datasheet, 2026-12-25) x falls from 1.80 V after
+    reset to 0.25 V at 1 us and 0.056 V at drv_en (2.09 us). With the driver disabled and drv_en 2 us
+    after a bank move, x is still 318 mV off its new idle point at tt after a burst in band 1 moved to
+    band 0, x or pw1 57-80 mV off after a move from band 0 to 1 (tt, ss_hot, ss_cold), and x 225-231 mV
+    off at power-up with the supplies ramped in 10 ns (tt, ss_cold, band 0); a burst started from these
+    states reads Pout within 0.005 dB and efficiency within 0.03 point of one started at the operating
+    point, and every stress row holds (runs not recorded in runs/). Fix: the datasheet's Operation
+    section and rb_lbank's and rb_ctrl's comments state the 1 us and that x is still settling when the
+    driver enable rises; the 2-us wait is unchanged.
