@@ -131,8 +131,8 @@ machine's 8 cores took 2662 s (runs/ci_time.txt, 2026-12-24, ece3143): unit 50 p
 PASS, rose_band SIGNOFF OPEN with 11 of 16 spec items passed and all 3 planted faults caught. That is
 over the 30-minute aim: the faults rerun bench pa for each planted slip (1318 s). One bench pa run takes
 about 175 s of one core at tt (a sweep point, build/grid, 2026-12-24), over the 60-s aim; both stay open
-in `signoff/pending` (ci_time). On 2026-12-25 CI of 557d9a6 took 6678 s on a machine of this kind where
-bench pa at tt took 420-508 s of one core (runs/ci_time.txt).
+in `signoff/pending` (ci_time). On 2026-12-25 CI of 3e6f962, beside a copy of shared/ with CI=true, took 6682 s on a
+machine of this kind where bench pa at tt took 420-508 s of one core (runs/ci_time.txt).
 
 Other targets: `make unit` (the measurement's tests), `make layout` (rb_core's GDS in build/, never
 committed; `make layout-png` redraws its picture), `make sweep` (the A/B sweep and its pick on
